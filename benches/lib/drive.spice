@@ -1,0 +1,79 @@
+* Fujev frame drive
+* Every line repeats each frame of length tframe from t0. Each source sits
+* behind 1 kOhm with 20 ns edges. transfer=0 leaves out the transfer at the
+* start of the frame, as test mode does.
+.subckt fujev_drive TX RST RST_N OVF OVF_N VRST ENFE ENRD SMP1 SMP2
++ PHI1_N VTH SAT SAT_N LOAD_N AZ AZ_N AZI_N
++ STB_UP STB_DN STB_SATA STB_SATB CPY STORE CLR
++ tframe=1m t0=2u transfer=1
+
+* transfer gate, three levels
+VTX0 tx0 0 {vtxl}
+VTX1 tx1 tx0 PULSE(0 {transfer*(vtxh-vtxl)} {t0} 20n 20n 2u {tframe})
+VTX2 tx2 tx1 PULSE(0 {vtxh-vtxl} {t0+5u} 20n 20n 1u {tframe})
+VTX3 tx3 tx2 PULSE(0 {vtxh-vtxl} {t0+9.5u} 20n 20n 1.1u {tframe})
+RTX tx3 TX 1k
+
+* reset and overflow
+VRS rs 0 PULSE(0 {vddh} {t0+9.5u} 20n 20n 2u {tframe})
+RRS rs RST 1k
+VRSN rsn 0 PULSE({vddh} 0 {t0+9.5u} 20n 20n 2u {tframe})
+RRSN rsn RST_N 1k
+VOV ov 0 PULSE({vddh} 0 {t0} 20n 20n 5u {tframe})
+ROV ov OVF 1k
+VOVN ovn 0 PULSE(0 {vddh} {t0} 20n 20n 5u {tframe})
+ROVN ovn OVF_N 1k
+VRL rl 0 PULSE({vrst_level} {vflush_level} {t0+9.5u} 20n 20n 1u {tframe})
+RRL rl VRST 1k
+
+* enables and sampling
+VEF ef 0 PULSE(0 {vddh} {t0} 20n 20n 9u {tframe})
+REF ef ENFE 1k
+VER er 0 PULSE(0 {vddh} {t0+15u} 20n 20n 20u {tframe})
+RER er ENRD 1k
+VS1 s1 0 PULSE(0 {vddh} {t0+3u} 20n 20n 1.9u {tframe})
+RS1 s1 SMP1 1k
+VS2 s2 0 PULSE(0 {vddh} {t0+7u} 20n 20n 1.9u {tframe})
+RS2 s2 SMP2 1k
+
+* threshold line: event steps, then gain hysteresis
+VT0 t0n 0 {vth_rest}
+VT1 t1n t0n PULSE(0 {dvth} {t0+20u} 20n 20n 1.2u {tframe})
+VT2 t2n t1n PULSE(0 {-dvth} {t0+21.5u} 20n 20n 1.2u {tframe})
+VT3 t3n t2n PULSE(0 {dhys} {t0+26.5u} 20n 20n 1.7u {tframe})
+RVT t3n VTH 1k
+
+* gain decision
+VSA sa 0 PULSE(0 {vddh} {t0+24u} 20n 20n 4.5u {tframe})
+RSA sa SAT 1k
+VSAN san 0 PULSE({vddh} 0 {t0+24u} 20n 20n 4.5u {tframe})
+RSAN san SAT_N 1k
+VLD ld 0 PULSE({vddh} 0 {t0+24.2u} 20n 20n 0.8u {tframe})
+RLD ld LOAD_N 1k
+
+* store: reset opens first, then the OTA and the inverter auto-zero
+VP1 p1 0 PULSE({vddh} 0 {t0+29u} 20n 20n 3u {tframe})
+RP1 p1 PHI1_N 1k
+VAZ az 0 PULSE(0 {vddh} {t0+29u} 20n 20n 3.5u {tframe})
+RAZ az AZ 1k
+VAZN azn 0 PULSE({vddh} 0 {t0+29u} 20n 20n 3.5u {tframe})
+RAZN azn AZ_N 1k
+VAZI azi 0 PULSE({vddh} 0 {t0+29u} 20n 20n 4u {tframe})
+RAZI azi AZI_N 1k
+
+* latch strobes on the logic supply
+VSU su 0 PULSE(0 {vdd} {t0+20.8u} 20n 20n 0.2u {tframe})
+RSU su STB_UP 1k
+VSD sd 0 PULSE(0 {vdd} {t0+22.3u} 20n 20n 0.2u {tframe})
+RSD sd STB_DN 1k
+VCP cp 0 PULSE(0 {vdd} {t0+15u} 20n 20n 0.2u {tframe})
+RCP cp CPY 1k
+VCL cl 0 PULSE(0 {vdd} {t0+23.5u} 20n 20n 5.1u {tframe})
+RCL cl CLR 1k
+VSTA sta 0 PULSE(0 {vdd} {t0+26u} 20n 20n 0.2u {tframe})
+RSTA sta STB_SATA 1k
+VSTB stb 0 PULSE(0 {vdd} {t0+27.8u} 20n 20n 0.2u {tframe})
+RSTB stb STB_SATB 1k
+VST st 0 PULSE(0 {vdd} {t0+29u} 20n 20n 5.5u {tframe})
+RST st STORE 1k
+.ends fujev_drive

@@ -1,0 +1,12 @@
+* Fujev operating levels
+* reset and transfer lines
+.param vrst_level=2.6 vflush_level=1.0
+.param vtxl=1.8 vtxh=2.7
+* steady analog lines
+.param vamp_level=2.8 vsat_level=2.1
+* threshold line: rest, event step, gain hysteresis step
+.param vth_rest=1.0 dvth=0.0126 dhys=0.021
+* column reference current
+.param iref=0.3u
+* test pulse step for 25 mV at BUF
+.param tp_step=0.42

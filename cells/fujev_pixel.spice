@@ -1,0 +1,20 @@
+* Fujev pixel
+.subckt fujev_pixel PD TX RST RST_N OVF OVF_N TP VRST SMP1 SMP2 ENFE ENRD
++ PHI1_N VSAT VTH SAT SAT_N LOAD_N AZ AZ_N AZI_N
++ STB_UP STB_DN STB_SATA STB_SATB CPY STORE CLR UP DN GAIN GAIN_PREV
++ VBN VBP VCASP VAMP VDDH VDD VSS
+XFE PD TX RST RST_N OVF OVF_N TP ENFE VRST VBN sf1out VDDH VSS fujev_frontend
+XMEM sf1out SMP1 SMP2 sel1 sel2 ENRD VBP buf VDDH VSS fujev_memory
+XCORE buf out PHI1_N ENRD VBN VCASP VAMP VSAT VTH SAT SAT_N LOAD_N AZ AZ_N AZI_N
++ cmp VDDH VDD VSS fujev_core
+XLAT cmp STB_UP STB_DN STB_SATA STB_SATB CPY STORE CLR sel1 sel2 UP DN GAIN
++ GAIN_PREV VDD VSS fujev_latches
+
+* estimated wire loads, 10 um pixel pitch at about 0.1 fF/um plus crossings
+CWSF1 sf1out VSS 1.5f
+CWBUF buf VSS 2f
+CWOUT out VSS 1.5f
+CWCMP cmp VSS 1f
+CWSEL1 sel1 VSS 1f
+CWSEL2 sel2 VSS 1f
+.ends fujev_pixel
