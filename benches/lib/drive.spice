@@ -8,11 +8,10 @@
 + tframe=1m t0=2u transfer=1
 
 * transfer gate, three levels
-VTX0 tx0 0 {vtxl}
-VTX1 tx1 tx0 PULSE(0 {transfer*(vtxh-vtxl)} {t0} 20n 20n 2u {tframe})
-VTX2 tx2 tx1 PULSE(0 {vtxh-vtxl} {t0+5u} 20n 20n 1u {tframe})
-VTX3 tx3 tx2 PULSE(0 {vtxh-vtxl} {t0+9.5u} 20n 20n 1.1u {tframe})
-RTX tx3 TX 1k
+VTX tx 0 PWL(0 {vtxl} 20n {vtxl+transfer*(vtxh-vtxl)} 2.02u {vtxl+transfer*(vtxh-vtxl)}
++ 2.04u {vtxl} 5u {vtxl} 5.02u {vtxh} 6.02u {vtxh} 6.04u {vtxl} 9.5u {vtxl}
++ 9.52u {vtxh} 10.62u {vtxh} 10.64u {vtxl} {tframe} {vtxl}) r=0 td={t0}
+RTX tx TX 1k
 
 * reset and overflow
 VRS rs 0 PULSE(0 {vddh} {t0+9.5u} 20n 20n 2u {tframe})
@@ -37,11 +36,11 @@ VS2 s2 0 PULSE(0 {vddh} {t0+7u} 20n 20n 1.9u {tframe})
 RS2 s2 SMP2 1k
 
 * threshold line: event steps, then gain hysteresis
-VT0 t0n 0 {vth_rest}
-VT1 t1n t0n PULSE(0 {dvth} {t0+20u} 20n 20n 1.2u {tframe})
-VT2 t2n t1n PULSE(0 {-dvth} {t0+21.5u} 20n 20n 1.2u {tframe})
-VT3 t3n t2n PULSE(0 {dhys} {t0+26.5u} 20n 20n 1.7u {tframe})
-RVT t3n VTH 1k
+VVT vt 0 PWL(0 {vth_rest} 20u {vth_rest} 20.02u {vth_rest+dvth} 21.22u {vth_rest+dvth}
++ 21.24u {vth_rest} 21.5u {vth_rest} 21.52u {vth_rest-dvth} 22.72u {vth_rest-dvth}
++ 22.74u {vth_rest} 26.5u {vth_rest} 26.52u {vth_rest+dhys} 28.22u {vth_rest+dhys}
++ 28.24u {vth_rest} {tframe} {vth_rest}) r=0 td={t0}
+RVT vt VTH 1k
 
 * gain decision
 VSA sa 0 PULSE(0 {vddh} {t0+24u} 20n 20n 4.5u {tframe})

@@ -1,0 +1,42 @@
+* Fujev pixel testbed
+* The pixel with its column bias, reference, steady lines and frame drive.
+* The light and the test pulse come from the deck, on PD and TP.
+.include benches/lib/levels.spice
+.include benches/lib/drive.spice
+.include benches/lib/column.spice
+.include benches/lib/reference.spice
+.include benches/lib/photodiode.spice
+.include cells/fujev_core.spice
+.include cells/fujev_pixel.spice
+.subckt fujev_testbed PD TP UP DN GAIN GAIN_PREV VDDH VDD VSS
++ tframe=1m t0=2u transfer=1
+
+* steady lines
+VAMP vamp VSS {vamp_level}
+VSAT vsatsrc VSS {vsat_level}
+RSAT vsatsrc vsat 1k
+VREF vrefsup VSS {vddh}
+
+* column bias
+XREF iref vrefsup VDDH fujev_reference iref={iref}
+XBIAS iref ENFE ENRD vbnc vbpc vcaspc vamp VDDH VSS fujev_bias
+XWN vbnc vbn fujev_column_wire
+XWP vbpc vbp fujev_column_wire
+XWC vcaspc vcasp fujev_column_wire
+
+* frame drive
+XDRV tx rst rst_n ovf ovf_n vrst ENFE ENRD smp1 smp2 phi1_n vth sat sat_n load_n
++ az az_n azi_n stb_up stb_dn stb_sata stb_satb cpy store clr fujev_drive
++ tframe={tframe} t0={t0} transfer={transfer}
+
+* pixel
+XPIX PD tx rst rst_n ovf ovf_n TP vrst smp1 smp2 ENFE ENRD phi1_n vsat vth sat
++ sat_n load_n az az_n azi_n stb_up stb_dn stb_sata stb_satb cpy store clr
++ UP DN GAIN GAIN_PREV vbn vbp vcasp vamp VDDH VDD VSS fujev_pixel
+
+* column read lines
+CUP UP VSS 20f
+CDN DN VSS 20f
+CGAIN GAIN VSS 20f
+CPREV GAIN_PREV VSS 20f
+.ends fujev_testbed

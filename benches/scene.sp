@@ -1,0 +1,39 @@
+* Fujev scene, long frame sequence
+.include benches/lib/testbed.spice
+
+* Frames of 100 us integrate for 89.4 us, so the light levels below are about
+* eleven times those of a 1 ms frame for the same charge.
+.param tframe=100u t0=2u nframes=12
+
+* supplies
+VDDH vddh 0 {vddh}
+VDD vdd 0 {vdd}
+
+* light, one level per integration in pA
+* made by scripts/pwl.tcl IPHOT pd 0 2e-6 100e-6 9.5e-6 1e-12 0 0 20 20 10 200 200 500 300 40 37
+IPHOT pd 0 PWL(0 0.0 0.0001115 0 0.00011151 0 0.0002115 0 0.00021151 2e-11 
++ 0.0003115 2e-11 0.00031151 2e-11 0.0004115 2e-11 0.00041151 1e-11 
++ 0.0005115 1e-11 0.00051151 2e-10 0.0006115 2e-10 0.00061151 2e-10 
++ 0.0007115 2e-10 0.00071151 5e-10 0.0008115 5e-10 0.00081151 3e-10 
++ 0.0009115 3e-10 0.00091151 4e-11 0.0010115 4e-11 0.00101151 3.7e-11)
+XPD pd 0 fujev_photodiode iph=0
+VTP tp 0 0
+
+XTB pd tp up dn gain gain_prev vddh vdd 0 fujev_testbed tframe={tframe} t0={t0}
+
+* frame constants for the readout
+.csparam frame_length={tframe} frame_start={t0} frame_count={nframes}
+
+.tran 20n {t0+nframes*tframe}
+.save v(up) v(dn) v(gain) v(gain_prev) v(vdd) v(xtb.xpix.buf)
++ v(xtb.xpix.out) v(xtb.xpix.xcore.xcmp.ref)
+
+.control
+run
+
+* expected event of each frame: 1 on, -1 off, 0 none
+compose expect values 0 0 0 1 0 (-1) 1 0 1 (-1) (-1) (-1)
+let expectgain = expect * 0 - 1
+.endc
+.include benches/lib/readout.spice
+.end
