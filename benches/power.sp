@@ -17,14 +17,14 @@ XTB pd tp up dn gain gain_prev vddh vdd 0 fujev_testbed tframe={tframe} t0={t0}
 
 .tran 50n {t0+2*tframe}
 .save v(vddh) v(vdd) i(vddh) i(vdd) v(xtb.vamp) i(v.xtb.vamp) v(xtb.vsatsrc) i(v.xtb.vsat)
-+ v(xtb.xdrv.tx) i(v.xtb.xdrv.vtx) v(xtb.xdrv.rs) i(v.xtb.xdrv.vrs)
++ v(xtb.xdrv.txd) i(v.xtb.xdrv.vtxd) v(xtb.xdrv.rs) i(v.xtb.xdrv.vrs)
 + v(xtb.xdrv.rsn) i(v.xtb.xdrv.vrsn) v(xtb.xdrv.ov) i(v.xtb.xdrv.vov)
 + v(xtb.xdrv.ovn) i(v.xtb.xdrv.vovn) v(xtb.xdrv.rl) i(v.xtb.xdrv.vrl)
 + v(xtb.xdrv.ef) i(v.xtb.xdrv.vef) v(xtb.xdrv.er) i(v.xtb.xdrv.ver)
 + v(xtb.xdrv.s1) i(v.xtb.xdrv.vs1) v(xtb.xdrv.s2) i(v.xtb.xdrv.vs2)
 + v(xtb.xdrv.vt) i(v.xtb.xdrv.vvt) v(xtb.xdrv.sa) i(v.xtb.xdrv.vsa)
 + v(xtb.xdrv.san) i(v.xtb.xdrv.vsan) v(xtb.xdrv.ld) i(v.xtb.xdrv.vld)
-+ v(xtb.xdrv.p1) i(v.xtb.xdrv.vp1) v(xtb.xdrv.az) i(v.xtb.xdrv.vaz)
++ v(xtb.xdrv.p1) i(v.xtb.xdrv.vp1) v(xtb.xdrv.azd) i(v.xtb.xdrv.vazd)
 + v(xtb.xdrv.azn) i(v.xtb.xdrv.vazn) v(xtb.xdrv.azi) i(v.xtb.xdrv.vazi)
 + v(xtb.xdrv.su) i(v.xtb.xdrv.vsu) v(xtb.xdrv.sd) i(v.xtb.xdrv.vsd)
 + v(xtb.xdrv.cp) i(v.xtb.xdrv.vcp) v(xtb.xdrv.cl) i(v.xtb.xdrv.vcl)
@@ -50,7 +50,7 @@ meas tran avg_sat avg psat from=$&from to=$&to
 
 * control lines, the pixel's own share of the row drivers' energy
 let plines = 0 * time
-foreach line tx rs rsn ov ovn rl ef er s1 s2 vt sa san ld p1 az azn azi su sd cp cl sta stb st
+foreach line txd rs rsn ov ovn rl ef er s1 s2 vt sa san ld p1 azd azn azi su sd cp cl sta stb st
   let plines = plines - v(xtb.xdrv.$line) * i(v.xtb.xdrv.v$line)
 end
 meas tran avg_lines avg plines from=$&from to=$&to

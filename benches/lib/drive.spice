@@ -8,10 +8,10 @@
 + tframe=1m t0=2u transfer=1
 
 * transfer gate, three levels
-VTX tx 0 PWL(0 {vtxl} 20n {vtxl+transfer*(vtxh-vtxl)} 2.02u {vtxl+transfer*(vtxh-vtxl)}
+VTXD txd 0 PWL(0 {vtxl} 20n {vtxl+transfer*(vtxh-vtxl)} 2.02u {vtxl+transfer*(vtxh-vtxl)}
 + 2.04u {vtxl} 5u {vtxl} 5.02u {vtxh} 6.02u {vtxh} 6.04u {vtxl} 9.5u {vtxl}
 + 9.52u {vtxh} 10.62u {vtxh} 10.64u {vtxl} {tframe} {vtxl}) r=0 td={t0}
-RTX tx TX 1k
+RTX txd TX 1k
 
 * reset and overflow
 VRS rs 0 PULSE(0 {vddh} {t0+9.5u} 20n 20n 2u {tframe})
@@ -53,8 +53,8 @@ RLD ld LOAD_N 1k
 * store: reset opens first, then the OTA and the inverter auto-zero
 VP1 p1 0 PULSE({vddh} 0 {t0+29u} 20n 20n 3u {tframe})
 RP1 p1 PHI1_N 1k
-VAZ az 0 PULSE(0 {vddh} {t0+29u} 20n 20n 3.5u {tframe})
-RAZ az AZ 1k
+VAZD azd 0 PULSE(0 {vddh} {t0+29u} 20n 20n 3.5u {tframe})
+RAZ azd AZ 1k
 VAZN azn 0 PULSE({vddh} 0 {t0+29u} 20n 20n 3.5u {tframe})
 RAZN azn AZ_N 1k
 VAZI azi 0 PULSE({vddh} 0 {t0+29u} 20n 20n 4u {tframe})

@@ -27,7 +27,8 @@ while k < nf
   let tread = t0 + k*tf + 36e-6
   let tdecide = t0 + k*tf + 20.6e-6
   let tstore = t0 + k*tf + 31.5e-6
-  unlet vup vdn vgain vprev vbuf vbufs vout vref
+  let tsat = t0 + k*tf + 25.9e-6
+  unlet vup vdn vgain vprev vbuf vbufs vout vref vs1 vsatref
   meas tran vup find v(up) at=$&tread
   meas tran vdn find v(dn) at=$&tread
   meas tran vgain find v(gain) at=$&tread
@@ -38,6 +39,8 @@ while k < nf
   let bufstore[k] = vbufs
   meas tran vout find v(xtb.xpix.out) at=$&tdecide
   meas tran vref find v(xtb.xpix.xcore.xcmp.ref) at=$&tdecide
+  meas tran vs1 find v(xtb.xpix.buf) at=$&tsat
+  meas tran vsatref find v(xtb.xpix.xcore.xcmp.ref) at=$&tsat
   let e = expect[k]
   let g = expectgain[k]
   set word = none
@@ -54,7 +57,7 @@ while k < nf
     set word = "$word gain s2"
   end
   echo "frame $&k expect $word up $&vup dn $&vdn gain $&vgain gainprev $&vprev vdd $&supply"
-  echo "analog frame $&k buf $&vbuf stored $&vbufs out $&vout ref $&vref"
+  echo "analog frame $&k buf $&vbuf stored $&vbufs out $&vout ref $&vref s1 $&vs1 vsat $&vsatref"
   let k = k + 1
 end
 .endc

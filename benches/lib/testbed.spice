@@ -40,3 +40,8 @@ CDN DN VSS 20f
 CGAIN GAIN VSS 20f
 CPREV GAIN_PREV VSS 20f
 .ends fujev_testbed
+
+* Start every latch in a defined state, because the operating point can
+* leave a static latch at its midpoint. Decks instantiate the testbed as XTB.
+.ic v(xtb.xpix.xlat.um)=0 v(xtb.xpix.xlat.dm)=0 v(xtb.xpix.xlat.gm)=0
++ v(xtb.xpix.xlat.pm)=0
