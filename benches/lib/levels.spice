@@ -5,7 +5,8 @@
 * steady analog lines
 .param vamp_level=2.8 vsat_level=2.1
 * threshold line: rest, event step, gain hysteresis step
-.param vth_rest=1.0 dvth=0.0126 dhys=0.021
+* CREF carries about 3.2 fF more on REF, so 12.4 mV on VTH moves REF 12 mV
+.param vth_rest=1.0 dvth=0.0124 dhys=0.0206
 * column reference current
 .param iref=0.3u
 * test pulse step for 25 mV at BUF
