@@ -1,0 +1,224 @@
+* Fujev full scale
+.include benches/lib/levels.spice
+.include benches/lib/drive.spice
+.include benches/lib/photodiode.spice
+.include benches/lib/column.spice
+.include benches/lib/reference.spice
+.include cells/fujev_core.spice
+.include cells/fujev_pixel.spice
+
+* Each frame is 40 us long and integrates for 27.8 us instead of about 1 ms,
+* so the photocurrent is scaled up to give the same charge. The light is off
+* outside integration, so the charge is exactly the light current's integral.
+* The last frame is dark again, to show any lag after the brightest one.
+.param tframe=40u tstart=2u tlight=12u tint=27.8u
+.param q1=0 q2=1.5f q3=3f q4=4.5f q5=6f q6=8f q7=11f q8=16f
+.param q9=30f q10=60f q11=90f q12=115f q13=135f q14=155f q15=175f q16=200f
+.param q17=0
+
+* supplies and steady lines
+VDDH vddh 0 {vddh}
+VDD vdd 0 {vdd}
+VREFS vrefsup 0 {vddh}
+VAMP vamp 0 {vamp_level}
+VTP tp 0 0
+
+* VSAT is held above every BUF level, so every frame takes S2 and BUF reads
+* S2 while STORE is high. S1 is still read while CLR is high, and its full
+* scale is taken against vsat_level.
+VSAT vsat 0 {vddh-0.1}
+
+* column bias
+XREF iref vrefsup vddh fujev_reference iref={iref}
+XBIAS iref enfe enrd vbn_col vbp_col vcasp_col vamp vddh 0 fujev_bias
+XWIREN vbn_col vbn fujev_column_wire
+XWIREP vbp_col vbp fujev_column_wire
+XWIREC vcasp_col vcasp fujev_column_wire
+
+* frame drive
+XDRV tx rst rst_n ovf ovf_n vrst enfe enrd smp1 smp2 phi1_n vth sat sat_n load_n
++ az az_n azi_n stb_up stb_dn stb_sata stb_satb cpy store clr fujev_drive
++ tframe={tframe} t0={tstart}
+
+* photodiode, and one light pulse in each frame after the first
+XPD pd 0 fujev_photodiode iph=0
+VLIGHT pd light 0
+IL1 light 0 PULSE(0 {q1/tint} {tstart+1*tframe+tlight} 20n 20n {tint-20n} 1)
+IL2 light 0 PULSE(0 {q2/tint} {tstart+2*tframe+tlight} 20n 20n {tint-20n} 1)
+IL3 light 0 PULSE(0 {q3/tint} {tstart+3*tframe+tlight} 20n 20n {tint-20n} 1)
+IL4 light 0 PULSE(0 {q4/tint} {tstart+4*tframe+tlight} 20n 20n {tint-20n} 1)
+IL5 light 0 PULSE(0 {q5/tint} {tstart+5*tframe+tlight} 20n 20n {tint-20n} 1)
+IL6 light 0 PULSE(0 {q6/tint} {tstart+6*tframe+tlight} 20n 20n {tint-20n} 1)
+IL7 light 0 PULSE(0 {q7/tint} {tstart+7*tframe+tlight} 20n 20n {tint-20n} 1)
+IL8 light 0 PULSE(0 {q8/tint} {tstart+8*tframe+tlight} 20n 20n {tint-20n} 1)
+IL9 light 0 PULSE(0 {q9/tint} {tstart+9*tframe+tlight} 20n 20n {tint-20n} 1)
+IL10 light 0 PULSE(0 {q10/tint} {tstart+10*tframe+tlight} 20n 20n {tint-20n} 1)
+IL11 light 0 PULSE(0 {q11/tint} {tstart+11*tframe+tlight} 20n 20n {tint-20n} 1)
+IL12 light 0 PULSE(0 {q12/tint} {tstart+12*tframe+tlight} 20n 20n {tint-20n} 1)
+IL13 light 0 PULSE(0 {q13/tint} {tstart+13*tframe+tlight} 20n 20n {tint-20n} 1)
+IL14 light 0 PULSE(0 {q14/tint} {tstart+14*tframe+tlight} 20n 20n {tint-20n} 1)
+IL15 light 0 PULSE(0 {q15/tint} {tstart+15*tframe+tlight} 20n 20n {tint-20n} 1)
+IL16 light 0 PULSE(0 {q16/tint} {tstart+16*tframe+tlight} 20n 20n {tint-20n} 1)
+IL17 light 0 PULSE(0 {q17/tint} {tstart+17*tframe+tlight} 20n 20n {tint-20n} 1)
+
+* pixel
+XPIX pd tx rst rst_n ovf ovf_n tp vrst smp1 smp2 enfe enrd phi1_n vsat vth sat
++ sat_n load_n az az_n azi_n stb_up stb_dn stb_sata stb_satb cpy store clr
++ up dn gain gain_prev vbn vbp vcasp vamp vddh vdd 0 fujev_pixel
+
+* frame constants for the control block
+.csparam frame_length={tframe} frame_start={tstart} point_count=17
+.csparam vsat_nominal={vsat_level}
+
+.tran 10n {tstart+18*tframe+36u}
+.save v(xpix.buf) v(xpix.sel2) i(vlight) v(xpix.xfe.fd) v(vdd)
+
+.control
+run
+let nq = point_count
+let charge = vector(nq)
+let s1 = vector(nq)
+let s2 = vector(nq)
+let fd = vector(nq)
+let failed = 0
+
+* read S1 late in CLR and S2 late in STORE, one frame after each light pulse
+let j = 0
+while j < nq
+  let tlit = frame_start + (j + 1) * frame_length
+  let tread = tlit + frame_length
+  let ts1 = tread + 28.4u
+  let ts2 = tread + 34.3u
+  let tfd = tread + 4.8u
+  let qlit = -1
+  let vs1 = -1
+  let vs2 = -1
+  let sel = -1
+  let vfd = -1
+  meas tran qlit integ i(vlight) from=$&tlit to=$&tread
+  meas tran vs1 find v(xpix.buf) at=$&ts1
+  meas tran vs2 find v(xpix.buf) at=$&ts2
+  meas tran sel find v(xpix.sel2) at=$&ts2
+  meas tran vfd find v(xpix.xfe.fd) at=$&tfd
+  if vs1 < 0 or vs2 < 0 or vfd < 0 or qlit < -1e-18
+    echo "point $&j: a measure failed"
+    let failed = 1
+  end
+  if sel < v(vdd)[0] / 2
+    echo "point $&j: S2 was not selected at the S2 read"
+    let failed = 1
+  end
+  let charge[j] = qlit
+  let s1[j] = vs1
+  let s2[j] = vs2
+  let fd[j] = vfd
+  let j = j + 1
+end
+let last = nq - 1
+
+* report each point
+let j = 0
+while j < nq
+  let qf = charge[j] * 1e15
+  let v1 = s1[j]
+  let v2 = s2[j]
+  echo "point $&j: $&qf fC, S1 $&v1 V, S2 $&v2 V"
+  let j = j + 1
+end
+
+* fit S2's straight line by least squares up to 60 fC
+let n = 0
+let sx = 0
+let sy = 0
+let sxx = 0
+let sxy = 0
+let j = 0
+while j < last
+  if charge[j] < 60.5f
+    let n = n + 1
+    let sx = sx + charge[j]
+    let sy = sy + s2[j]
+    let sxx = sxx + charge[j] * charge[j]
+    let sxy = sxy + charge[j] * s2[j]
+  end
+  let j = j + 1
+end
+let slope = (n * sxy - sx * sy) / (n * sxx - sx * sx)
+let offset = (sy - slope * sx) / n
+
+* find S2's linear limit, the charge where S2 leaves its line by 2% of its swing
+let s2full = -1
+let prevdev = 0
+let prevq = 0
+let j = 0
+while j < last
+  let line = offset + slope * charge[j]
+  let dev = abs((s2[j] - line) / (slope * charge[j] + 1e-30))
+  if charge[j] > 60.5f and dev > 0.02 and s2full < 0
+    let s2full = prevq + (charge[j] - prevq) * (0.02 - prevdev) / (dev - prevdev)
+  end
+  let prevdev = dev
+  let prevq = charge[j]
+  let j = j + 1
+end
+
+* find S1's full scale, the charge that brings S1 down to VSAT
+let s1full = -1
+let j = 1
+while j < last
+  if s1[j] < vsat_nominal and s1[j-1] >= vsat_nominal and s1full < 0
+    let s1full = charge[j-1] + (charge[j] - charge[j-1]) * (s1[j-1] - vsat_nominal) / (s1[j-1] - s1[j])
+  end
+  let j = j + 1
+end
+
+* take S2's worst deviation up to 16 fC, in percent of its swing at 16 fC
+let worst = 0
+let j = 0
+while j < last
+  if charge[j] < 16.5f
+    let dev = abs(s2[j] - offset - slope * charge[j])
+    if dev > worst
+      let worst = dev
+    end
+  end
+  let j = j + 1
+end
+let linearity = 100 * worst / abs(slope * 16f)
+
+* check the sweep and report
+if s1[0] < vsat_nominal
+  echo "S1 is below VSAT in darkness"
+  let failed = 1
+end
+if s2full < 0
+  echo "S2 stayed within 2% of its line over the whole sweep"
+  let failed = 1
+end
+if s1full < 0
+  echo "S1 never crossed VSAT"
+  let failed = 1
+end
+if failed = 0
+  let ratio = s2full / s1full
+  let s1fc = s1full * 1e15
+  let s2fc = s2full * 1e15
+  let s1gain = (s1[0] - s1[2]) / (charge[2] - charge[0]) * 1e-15 * 1000
+  let s2gain = -slope * 1e-15 * 1000
+  let dark1 = s1[0]
+  let dark2 = s2[0]
+  let fdcap = (charge[2] - charge[0]) / (fd[0] - fd[2]) * 1e15
+  let lag = (s1[last] - s1[0]) * 1000
+  echo "ratio = $&ratio"
+  echo "s1_fc = $&s1fc"
+  echo "s2_fc = $&s2fc"
+  echo "s2_linearity_pct = $&linearity"
+  echo "s1_gain_mv_per_fc = $&s1gain"
+  echo "s2_gain_mv_per_fc = $&s2gain"
+  echo "s1_dark_v = $&dark1"
+  echo "s2_dark_v = $&dark2"
+  echo "fd_cap_ff = $&fdcap"
+  echo "s1_lag_mv = $&lag"
+end
+.endc
+.end

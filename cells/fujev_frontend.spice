@@ -1,0 +1,54 @@
+* Fujev front end
+.subckt fujev_frontend PD TX RST RST_N OVF OVF_N TP ENFE VRST VBN SF1OUT VDDH VSS
+
+* transfer gate
+* long channel lowers the PD transfer level
+XTX fd TX PD VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.6 l=2 ad=0.17 as=0.17 pd=1.78 ps=1.78
+
+* reset transmission gate
+* minimum size keeps FD small
+XRSTN fd RST VRST VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* minimum size keeps FD small
+XRSTP fd RST_N VRST VDDH sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* overflow transmission gate
+* minimum size, settles CS within 0.2 us
+XOVFN cs OVF fd VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* minimum size, settles CS within 0.2 us
+XOVFP cs OVF_N fd VDDH sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* overflow capacitor
+* 100 fF
+XCS cs VSS sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+
+* FD capacitor
+* 7.6 fF brings FD to 12 fF
+XCFD fd VSS sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8
+
+* Test capacitor, the smallest MIM (2.6 fF). The 0.8 fF MOM capacitor is
+* nearer the planned 1 fF, but it spreads 21% over the capacitor corners while
+* FD is mostly MIM, so its test step would not track FD's gain.
+XCT TP fd sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+
+* source follower
+* short channel for a low Vgs
+XSF1 VDDH fd SF1OUT VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* sink, gated at its gate
+* same size as the column master
+XSINK SF1OUT sink_gate VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* minimum size, gate line only
+XGATE sink_gate ENFE VBN VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* minimum size, gate line only
+XOFF sink_gate enfe_n VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* minimum size logic
+XINVN enfe_n ENFE VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* minimum size logic
+XINVP enfe_n ENFE VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* Park SF1OUT at VDDH while the follower is gated, which also keeps SF1 off.
+* A floating SF1OUT creeps up to a level that depends on the last frame, and
+* SF1's gate charge carries that level onto FD when the reset opens.
+* minimum size, charges only SF1OUT
+XPARK SF1OUT ENFE VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+.ends fujev_frontend
