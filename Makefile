@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SCENE_LOG := build/signoff/fujev.sim.scene/spec/scene/tt/run.log
 
-.PHONY: sim test check-scripts signoff pending clean
+.PHONY: sim test check-scripts signoff offset-stats pending clean
 
 # Run the long scene at the typical corner and list each frame's event
 sim:
@@ -12,7 +12,7 @@ sim:
 	tclsh scripts/decode.tcl $(SCENE_LOG)
 
 # Run the project's own tests, then the whole sign-off of every configuration
-test: check-scripts signoff
+test: check-scripts signoff offset-stats
 
 check-scripts:
 	tclsh tests/all.tcl
@@ -22,6 +22,10 @@ signoff: pending
 	  echo "== signoff run $$config"; \
 	  $(SIGNOFF) run $$config || status=1; \
 	done; exit $$status
+
+# Print the mean of the offset samples, which the sign-off judges by sigma
+offset-stats:
+	tclsh scripts/sample_stats.tcl vos_mv build/signoff/fujev/spec/offset/tt_sample_*/run.log
 
 pending:
 	@echo "== signoff/pending"

@@ -61,7 +61,8 @@ run
 * open, and again in the next frame just before SAT, when VTH is back at
 * rest. BUF comes up some microseconds after ENRD, as the column bias
 * settles, so an earlier time would read the wake-up and not the drift.
-* Any change of BUF is taken off OUT at unit gain.
+* Any change of BUF is taken off OUT at unit gain. The leakage on REF takes
+* CREF with its 3 fF of parasitics.
 let tstore = 2e-6 + 1.02e-3 + 34.5e-6
 let twake = 2e-6 + 2.04e-3 + 23.5e-6
 let tdecide = 2e-6 + 2.04e-3 + 20.6e-6
@@ -93,6 +94,7 @@ if out_store > 0 & out_wake > 0 & ref_store > 0 & ref_wake > 0 & buf_store > 0 &
   let buf_change = (buf_wake - buf_store) * 1e3
   let ileak_signed = -90e-15 * change / 1e-3 * 1e15
   let ileak = abs(ileak_signed)
+  let ileak_ref = 103e-15 * abs(ref_wake - ref_store) / 1e-3 * 1e15
   let unsettled = (out_decide - out_wake) * 1e3
   echo "drift: OUT at the first strobe is $&unsettled mV from its settled level"
   echo "drift: x between $&x_low and $&x_high V while gated"
@@ -100,6 +102,7 @@ if out_store > 0 & out_wake > 0 & ref_store > 0 & ref_wake > 0 & buf_store > 0 &
   echo "drift_mv = $&drift"
   echo "ref_drift_mv = $&ref_drift"
   echo "ileak_x_fa = $&ileak"
+  echo "ileak_ref_fa = $&ileak_ref"
 else
   echo "drift: OUT, REF or BUF was not measured, no figures"
 end

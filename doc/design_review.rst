@@ -1,0 +1,89 @@
+Design review
+=============
+
+The plan was reviewed before any design work by readers who had no part in it. They worked concrete cases through it by hand and reported only faults that they could show. A second reading of the plan added cases S1 and S2. The table gives each finding, its severity, the fix that the design carries and the bench that covers it. Results are from the schematic at the corners that the bench runs, in the run named in the README's results table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, result
+   * - R1
+     - An 8 x 8 um photodiode (24 fF) holds 22 fC, more than FD's window, so the transfer at 0 ends in charge sharing and S2 loses charge from 10 to 24 fC.
+     - Breaks noise, full scale and function
+     - A 4 x 4 um bench photodiode (11 fF), Cfd near 12 fF with a 7.6 fF MIM on FD, a lower overflow barrier level and a second transfer after OVF closes.
+     - fullscale prints S2's linearity through the S1 window at every corner: RESULT_R1
+   * - R2
+     - The photodiode's transfer noise sqrt(kT Cpd) was left out of the noise budget.
+     - Breaks the noise row
+     - Smaller photodiode and larger FD, and the term is printed.
+     - noise prints each term, all finite and positive: RESULT_R2
+   * - R3
+     - A test pulse after reset lands on FD+CS, and levels 0, +25, -25, 0 give +25, -50 and +25 mV.
+     - Breaks the test-mode row
+     - TP steps between the transfer and SMP1 with OVF off, test mode leaves out the transfer, and the levels are 0, 0, +a, 0, 0.
+     - test_mode at every corner, printing the BUF steps: RESULT_R3
+   * - R4
+     - NMOS switches on SAT lines cannot pass 2 to 2.6 V at ss_cold, so the gain choice becomes a coin toss.
+     - Breaks function at ss_cold
+     - Every switch above 1.5 V is PMOS or CMOS on a 0/VDDH line. The comparator's input selects are CMOS, because a PMOS alone lacks drive at BUF's low end.
+     - frames at every corner, with a darker step in S1 and a gain change: RESULT_R4
+   * - R5
+     - Auto-zero stores the OTA offset at V*, but a direct inverter decides at its own trip point, so a zero step fires at ff_hot.
+     - Breaks the test-mode row at ff_hot
+     - The inverter is AC-coupled through 20 fF and auto-zeroed input to output, opening after the OTA, and REF's input device is small.
+     - test_mode zero step at every corner, offset mean: RESULT_R5
+   * - R6
+     - ngspice's default gmin across every junction leaks 0.55 pA into X, 6 mV in 1 ms.
+     - Breaks drift and test mode in simulation
+     - The configuration sets gmin=1e-15, and drift prints the leakage it implies on X and on REF.
+     - drift at every corner: RESULT_R6
+   * - R7
+     - With no hysteresis a pixel at VSAT changes gain on a third of its frames, each change an event.
+     - Breaks function (events with nothing moving)
+     - Two SAT strobes, the second with REF raised 20 mV, chosen by GAIN_PREV.
+     - scene dithers S1 about VSAT while the pixel reads S2: RESULT_R7
+   * - R8
+     - The photodiode's subthreshold tail gives image lag, so a 15 mV OFF after a bright frame is missed.
+     - Breaks function for steps of 12 to 22 mV
+     - Flushed reset (reset line at 1.0 V with TX high, then VRST) and a reset pulse of 0.1 us.
+     - scene has a 19 mV OFF step right after a bright S1 frame: RESULT_R8
+   * - R9
+     - The auto-zero switch's own injection raised REF by 5 to 6 mV.
+     - Degrades margin
+     - CMOS switch with half-size dummies on the REF side.
+     - offset prints each sample and its mean, test_mode zero step: RESULT_R9
+   * - R10
+     - A column bias that runs all the time costs 2 to 3 uW per pixel.
+     - Breaks the power row as measured
+     - Every master leg is gated with ENFE or ENRD, and the reference mirror stops when the column switch opens.
+     - power counts one whole gated column bias: RESULT_R10
+   * - R11
+     - A PMOS overflow switch is in subthreshold at the bottom of the FD+CS range at ss_cold.
+     - Breaks function at S2 full scale
+     - OVF and RST are transmission gates.
+     - fullscale at ss_cold: RESULT_R11
+   * - R12
+     - A fully-on nfet_g5v0d10v5 in a read path makes .noise read low or nan.
+     - Undermines the noise row
+     - Current sources are gated at their gates. The noise bench holds its DC levels with weakly conducting switches and noiseless resistors, so no fully-on thick-oxide NMOS sits in a .noise path.
+     - noise, every term finite and positive: RESULT_R12
+   * - R13
+     - VRST left 0.23 V for the memory buffer at ss_cold.
+     - Degrades margin
+     - VRST is 2.6 V. BUF in darkness stays at least 0.42 V below VDDH at ss_cold.
+     - test_mode and fullscale at ss_cold: RESULT_R13
+   * - S1
+     - VDDH falls 7 mV between two static frames. A PMOS amplifier on VDDH moves V* with it, and the charge on X gives 14 mV at OUT, an OFF in every pixel and an ON when the supply recovers.
+     - Breaks function (events with nothing moving)
+     - The amplifier's input, cascode and well and the cascode bias run from VAMP, a steady 2.8 V line like VRST, so V* no longer follows VDDH.
+     - frames drops VDDH by 7 mV between two static frames and restores it between the next two, at every corner: RESULT_S1
+   * - S2
+     - The first gain decision after power-up comes before any auto-zero, so the second frame decodes a false event from a stuck comparator.
+     - Breaks function in the first frames
+     - The first two frames after power-up are discarded. test_mode starts with an extra frame at TP = 0 and requires GAIN = GAIN_PREV = S1 in each decided frame. The sequencer, when built, must discard two frames.
+     - test_mode and every frame bench discard two frames, and the frame benches show the false event in frame 1: RESULT_S2
