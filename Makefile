@@ -33,3 +33,10 @@ pending:
 
 clean:
 	rm -rf build
+
+# Run the full-scale and scene benches at tt and draw the datasheet plots
+.PHONY: plots
+plots:
+	$(SIGNOFF) sim signoff/fujev.toml fullscale --corner tt
+	$(SIGNOFF) sim signoff/fujev.toml scene --corner tt
+	tclsh scripts/plots.tcl

@@ -16,74 +16,76 @@ The plan was reviewed before any design work by readers who had no part in it. T
      - An 8 x 8 um photodiode (24 fF) holds 22 fC, more than FD's window, so the transfer at 0 ends in charge sharing and S2 loses charge from 10 to 24 fC.
      - Breaks noise, full scale and function
      - A 4 x 4 um bench photodiode (11 fF), Cfd near 12 fF with a 7.6 fF MIM on FD, a lower overflow barrier level and a second transfer after OVF closes.
-     - fullscale prints S2's linearity through the S1 window at every corner: RESULT_R1
+     - fullscale prints S2's linearity through the S1 window at every corner: S2 linearity 0.43, 0.51 and 1.40% at tt, ss_cold and ff_hot, and S2/S1 full scale 28.0, 25.2 and 33.6
    * - R2
      - The photodiode's transfer noise sqrt(kT Cpd) was left out of the noise budget.
      - Breaks the noise row
      - Smaller photodiode and larger FD, and the term is printed.
-     - noise prints each term, all finite and positive: RESULT_R2
+     - noise prints each term, all finite and positive: at tt FD 0.70, photodiode transfer 0.66, memory 0.28, followers 0.70, amplifier reset 0.30 and amplifier 0.23 mV, 1.28 mVrms in total
    * - R3
      - A test pulse after reset lands on FD+CS, and levels 0, +25, -25, 0 give +25, -50 and +25 mV.
      - Breaks the test-mode row
      - TP steps between the transfer and SMP1 with OVF off, test mode leaves out the transfer, and the levels are 0, 0, +a, 0, 0.
-     - test_mode at every corner, printing the BUF steps: RESULT_R3
+     - test_mode at every corner, printing the BUF steps: no wrong event at any corner, with BUF steps of +24.9 and -24.9 mV at tt, +25.7 and -25.8 at ss_cold, +23.0 and -23.0 at ff_hot
    * - R4
      - NMOS switches on SAT lines cannot pass 2 to 2.6 V at ss_cold, so the gain choice becomes a coin toss.
      - Breaks function at ss_cold
      - Every switch above 1.5 V is PMOS or CMOS on a 0/VDDH line. The comparator's input selects are CMOS, because a PMOS alone lacks drive at BUF's low end.
-     - frames at every corner, with a darker step in S1 and a gain change: RESULT_R4
+     - frames at every corner, with a darker step in S1 and a gain change: no wrong event at any corner, including the darker S1 step and both gain changes
    * - R5
      - Auto-zero stores the OTA offset at V*, but a direct inverter decides at its own trip point, so a zero step fires at ff_hot.
      - Breaks the test-mode row at ff_hot
      - The inverter is AC-coupled through 20 fF and auto-zeroed input to output, opening after the OTA, and REF's input device is small.
-     - test_mode zero step at every corner, offset mean: RESULT_R5
+     - test_mode zero step at every corner, offset mean: the zero step gives no event at any corner, and the offset mean is 0.30 mV
    * - R6
      - ngspice's default gmin across every junction leaks 0.55 pA into X, 6 mV in 1 ms.
      - Breaks drift and test mode in simulation
      - The configuration sets gmin=1e-15, and drift prints the leakage it implies on X and on REF.
-     - drift at every corner: RESULT_R6
+     - drift at every corner: 0.016, 0.023 and 0.027 mV, with 1.4, 2.1 and 2.4 fA into X and 27, 26 and 134 fA onto REF
    * - R7
      - With no hysteresis a pixel at VSAT changes gain on a third of its frames, each change an event.
      - Breaks function (events with nothing moving)
      - Two SAT strobes, the second with REF raised 20 mV, chosen by GAIN_PREV.
-     - scene dithers S1 about VSAT while the pixel reads S2: RESULT_R7
+     - scene dithers S1 about VSAT while the pixel reads S2: S1 alternates between 3.5 mV above and 12 mV below the loaded REF for four frames, with no event at tt
    * - R8
      - The photodiode's subthreshold tail gives image lag, so a 15 mV OFF after a bright frame is missed.
      - Breaks function for steps of 12 to 22 mV
      - Flushed reset (reset line at 1.0 V with TX high, then VRST) and a reset pulse of 0.1 us.
-     - scene has a 19 mV OFF step right after a bright S1 frame: RESULT_R8
+     - scene has a 19 mV OFF step right after a bright S1 frame: decoded OFF at tt, and fullscale shows -0.7 mV of lag after 200 fC at tt
    * - R9
      - The auto-zero switch's own injection raised REF by 5 to 6 mV.
      - Degrades margin
      - CMOS switch with half-size dummies on the REF side.
-     - offset prints each sample and its mean, test_mode zero step: RESULT_R9
+     - offset prints each sample and its mean, test_mode zero step: mean 0.30 mV and sigma 0.10 mV over 30 samples at tt, and no event for the zero step
    * - R10
      - A column bias that runs all the time costs 2 to 3 uW per pixel.
      - Breaks the power row as measured
      - Every master leg is gated with ENFE or ENRD, and the reference mirror stops when the column switch opens.
-     - power counts one whole gated column bias: RESULT_R10
+     - power counts one whole gated column bias: 0.153 uW at tt
    * - R11
      - A PMOS overflow switch is in subthreshold at the bottom of the FD+CS range at ss_cold.
      - Breaks function at S2 full scale
      - OVF and RST are transmission gates.
-     - fullscale at ss_cold: RESULT_R11
+     - fullscale at ss_cold: S2 full scale 150 fC and linearity 0.51% at ss_cold
    * - R12
      - A fully-on nfet_g5v0d10v5 in a read path makes .noise read low or nan.
      - Undermines the noise row
      - Current sources are gated at their gates. The noise bench holds its DC levels with weakly conducting switches and noiseless resistors, so no fully-on thick-oxide NMOS sits in a .noise path.
-     - noise, every term finite and positive: RESULT_R12
+     - noise, every term finite and positive: all six terms finite and positive at tt
    * - R13
      - VRST left 0.23 V for the memory buffer at ss_cold.
      - Degrades margin
      - VRST is 2.6 V. BUF in darkness stays at least 0.42 V below VDDH at ss_cold.
-     - test_mode and fullscale at ss_cold: RESULT_R13
+     - test_mode and fullscale at ss_cold: no wrong event at ss_cold, and BUF in darkness is 2.44 V (S1) and 2.54 V (S2) against 2.97 V
    * - S1
      - VDDH falls 7 mV between two static frames. A PMOS amplifier on VDDH moves V* with it, and the charge on X gives 14 mV at OUT, an OFF in every pixel and an ON when the supply recovers.
      - Breaks function (events with nothing moving)
      - The amplifier's input, cascode and well and the cascode bias run from VAMP, a steady 2.8 V line like VRST, so V* no longer follows VDDH.
-     - frames drops VDDH by 7 mV between two static frames and restores it between the next two, at every corner: RESULT_S1
+     - frames drops VDDH by 7 mV between two static frames and restores it between the next two, at every corner: no event across either step at any corner
    * - S2
      - The first gain decision after power-up comes before any auto-zero, so the second frame decodes a false event from a stuck comparator.
      - Breaks function in the first frames
      - The first two frames after power-up are discarded. test_mode starts with an extra frame at TP = 0 and requires GAIN = GAIN_PREV = S1 in each decided frame. The sequencer, when built, must discard two frames.
-     - test_mode and every frame bench discard two frames, and the frame benches show the false event in frame 1: RESULT_S2
+     - test_mode and every frame bench discard two frames, and the frame benches show the false event in frame 1: frame 1 after power-up does decode a false event in the frame benches, and the decided frames are all right
+
+The departures of the first cut from the plan, listed in the design notes, came after this review. The steady VAMP line for the amplifier is the fix for S1 and changes the plan's supply scheme, so it needs a review of its own, which has not been held yet.

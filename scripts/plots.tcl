@@ -1,0 +1,308 @@
+#!/usr/bin/env tclsh
+# Datasheet plots
+
+# Generates the PNGs in doc/plots from the tt run logs of the fullscale and
+# scene benches; rerun it (make plots) rather than editing the images.
+#   fullscale.png  BUF reading S1 and S2 against photocharge, with VSAT
+#   scene.png      OUT minus REF at the decision and the event of each frame
+# Data files and the gnuplot script go to build/plots. Usage:
+#   tclsh scripts/plots.tcl ?FULLSCALE_LOG SCENE_LOG?
+
+# Set the default paths
+set root [file dirname [file dirname [file normalize [info script]]]]
+set fullscaleLog build/signoff/fujev.sim.fullscale/spec/fullscale/tt/run.log
+set sceneLog build/signoff/fujev.sim.scene/spec/scene/tt/run.log
+set levelsFile benches/lib/levels.spice
+set buildFolder build/plots
+set plotFolder doc/plots
+
+# Print an error and stop
+proc fail {message} {
+    puts stderr "plots: $message"
+    exit 1
+}
+
+# Print progress
+proc report {message} {
+    puts "plots: $message"
+    flush stdout
+}
+
+# Check a plain decimal number
+proc is_number {value} {
+    return [regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]
+}
+
+# Read a whole file
+proc read_text {path} {
+    if {![file readable $path]} { fail "cannot read $path" }
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+# Write a whole file
+proc write_text {path text} {
+    set handle [open $path w]
+    fconfigure $handle -encoding utf-8
+    puts -nonewline $handle $text
+    close $handle
+}
+
+# Read the VSAT level of the benches
+proc read_vsat {path} {
+    set text [read_text $path]
+    if {![regexp {vsat_level\s*=\s*(\S+)} $text -> vsat] || ![is_number $vsat]} {
+        fail "no vsat_level parameter in $path"
+    }
+    return $vsat
+}
+
+# Read the full-scale points and figures
+proc read_fullscale {path} {
+    set text [read_text $path]
+    set points {}
+    set figures {}
+    foreach line [split $text "\n"] {
+        set line [string trim $line]
+        if {[regexp {^(s1_fc|s2_fc|s1_dark_v|s2_dark_v)\s*=\s*(\S+)$} $line -> name value]} {
+            if {![is_number $value]} { fail "not a number in: $line" }
+            dict set figures $name $value
+            continue
+        }
+        if {![string match "point *" $line]} { continue }
+        set pattern {^point\s+(\d+):\s+(\S+)\s+fC,\s+S1\s+(\S+)\s+V,\s+S2\s+(\S+)\s+V$}
+        if {![regexp $pattern $line -> index charge s1 s2]} {
+            fail "unreadable point line in $path: $line"
+        }
+        foreach value [list $charge $s1 $s2] {
+            if {![is_number $value]} { fail "not a number in: $line" }
+        }
+        if {$index != [llength $points]} { fail "point [llength $points] missing or out of order in $path" }
+        lappend points [list $charge $s1 $s2]
+    }
+    if {[llength $points] == 0} { fail "no point lines in $path" }
+    foreach name {s1_fc s2_fc s1_dark_v s2_dark_v} {
+        if {![dict exists $figures $name]} { fail "no $name line in $path, so the run did not finish" }
+    }
+    return [list $points $figures]
+}
+
+# Decode the scene frames with the project's decoder
+proc decode_scene {path} {
+    if {![file readable $path]} { fail "cannot read $path" }
+    if {[catch {exec [info nameofexecutable] scripts/decode.tcl $path} output]} {
+        fail "scripts/decode.tcl failed on $path: $output"
+    }
+    set frames {}
+    set errors ""
+    foreach line [split $output "\n"] {
+        set line [string trim $line]
+        if {[regexp {^errors = (\d+)$} $line -> errors]} { continue }
+        if {[regexp {^frame\s+(\d+)\s+discarded\s+decoded\s+(\S+)} $line -> index decoded]} {
+            set entry [list discarded "" $decoded ""]
+        } elseif {[regexp {^frame\s+(\d+)\s+expected\s+(\S+)\s+decoded\s+(\S+)\s+gain\s+\S+\s+(ok|wrong)$} $line -> index expected decoded verdict]} {
+            set entry [list judged $expected $decoded $verdict]
+        } else {
+            fail "unreadable decode line: $line"
+        }
+        if {$index != [llength $frames]} { fail "decode skipped frame [llength $frames]" }
+        lappend frames $entry
+    }
+    if {$errors eq ""} { fail "no error count from scripts/decode.tcl" }
+    if {[llength $frames] == 0} { fail "no frames decoded from $path" }
+    return [list $frames $errors]
+}
+
+# Read OUT minus REF at the decision, in mV
+proc read_analog {path count} {
+    set text [read_text $path]
+    set differences {}
+    foreach line [split $text "\n"] {
+        set line [string trim $line]
+        if {![string match "analog frame *" $line]} { continue }
+        set pattern {^analog frame\s+(\d+)\s+buf\s+(\S+)\s+stored\s+(\S+)\s+out\s+(\S+)\s+ref\s+(\S+)\s+s1\s+(\S+)\s+vsat\s+(\S+)$}
+        if {![regexp $pattern $line -> index buf stored out ref s1 vsat]} {
+            fail "unreadable analog line in $path: $line"
+        }
+        foreach value [list $out $ref] {
+            if {![is_number $value]} { fail "not a number in: $line" }
+        }
+        if {$index != [llength $differences]} { fail "analog frame [llength $differences] missing or out of order in $path" }
+        lappend differences [expr {1000.0 * ($out - $ref)}]
+    }
+    if {[llength $differences] != $count} {
+        fail "$count frames decoded but [llength $differences] analog lines in $path"
+    }
+    return $differences
+}
+
+# Write the full-scale data and plot
+proc fullscale_plot {points figures vsat dataPath imagePath} {
+    set rows "# charge_fc s1_v s2_v\n"
+    set kept 0
+    foreach point $points {
+        lassign $point charge s1 s2
+        # Leave out the dark points, which a log axis cannot show
+        if {$charge <= 0} { continue }
+        append rows "$charge $s1 $s2\n"
+        incr kept
+    }
+    if {$kept < 2} { fail "fewer than two lit points in the full-scale log" }
+    write_text $dataPath $rows
+    set dark [format "dark (0 fC): S1 %.3f V, S2 %.3f V" \
+        [dict get $figures s1_dark_v] [dict get $figures s2_dark_v]]
+    return [string map [list @DATA@ $dataPath @IMAGE@ $imagePath @VSAT@ $vsat @DARK@ $dark] {
+reset
+set terminal pngcairo size 640,400 font "sans,10"
+set output "@IMAGE@"
+set logscale x
+set xrange [1:300]
+set yrange [0.9:2.7]
+set xlabel "photocharge (fC)"
+set ylabel "BUF (V)"
+set grid xtics ytics mxtics linecolor rgb "#dddddd"
+set key top right
+set label 1 "@DARK@" at graph 0.02, graph 0.06 font "sans,9" textcolor rgb "#555555"
+plot "@DATA@" using 1:2 with linespoints linewidth 2 pointtype 7 pointsize 0.7 linecolor rgb "#1f77b4" title "S1 (FD)", \
+     "@DATA@" using 1:3 with linespoints linewidth 2 pointtype 5 pointsize 0.7 linecolor rgb "#d62728" title "S2 (FD+CS)", \
+     @VSAT@ with lines dashtype 2 linewidth 1.5 linecolor rgb "#444444" title "VSAT"
+}]
+}
+
+# Write the scene data and plot
+proc scene_plot {frames differences errors dataPath imagePath} {
+    set colors {on "#1f77b4" off "#e6550d" none "#31a354" discarded "#bbbbbb"}
+    set names [list on ON off OFF none \u2013 x ?]
+    set rows "# frame out_minus_ref_mv class\n"
+    set labels ""
+    set low 0.0
+    set high 0.0
+    set count [llength $frames]
+    set judged 0
+    set discarded {}
+    for {set index 0} {$index < $count} {incr index} {
+        lassign [lindex $frames $index] kind expected decoded verdict
+        set difference [lindex $differences $index]
+        set decodedName [dict get $names $decoded]
+        # Class the frame: 0 discarded, 1 ON, 2 OFF, 3 none, 4 undecided
+        if {$kind eq "discarded"} {
+            append rows [format "%d %.3f 0\n" $index $difference]
+            append labels "set label \"$decodedName\" at first $index, graph 1.04 center font \"sans,9\" textcolor rgb \"#999999\"\n"
+            lappend discarded $index
+            continue
+        }
+        set class [dict get {on 1 off 2 none 3 x 4} $decoded]
+        append rows [format "%d %.3f %d\n" $index $difference $class]
+        set low [expr {min($low, $difference)}]
+        set high [expr {max($high, $difference)}]
+        incr judged
+        set decodedColor "#000000"
+        if {$verdict eq "wrong"} { set decodedColor "#cc0000" }
+        append labels "set label \"[dict get $names $expected]\" at first $index, graph 1.11 center font \"sans,9\"\n"
+        append labels "set label \"$decodedName\" at first $index, graph 1.04 center font \"sans,9\" textcolor rgb \"$decodedColor\"\n"
+    }
+    write_text $dataPath $rows
+    # Round the judged range out to 100 mV
+    set bottom [expr {100 * floor(($low - 40) / 100.0)}]
+    set top [expr {100 * ceil(($high + 40) / 100.0)}]
+    # Mark the discarded frames, whose bars may run off the scale
+    foreach index $discarded {
+        set difference [lindex $differences $index]
+        if {$difference < $bottom || $difference > $top} {
+            set middle [expr {max($bottom, min($top, $difference)) / 2.0}]
+            append labels [format "set label \"%.0f mV\" at first %d, first %g center rotate by 90 front font \"sans,8\" textcolor rgb \"#333333\"\n" \
+                $difference $index $middle]
+        }
+    }
+    if {[llength $discarded] > 0} {
+        append labels [format "set label \"discarded\" at first %g, graph 1.11 center font \"sans,8\" textcolor rgb \"#777777\"\n" \
+            [expr {([lindex $discarded 0] + [lindex $discarded end]) / 2.0}]]
+    }
+    set summary "[expr {$judged - $errors}] of $judged judged frames as expected"
+    set script [string map [list @DATA@ $dataPath @IMAGE@ $imagePath @BOTTOM@ $bottom @TOP@ $top \
+        @LAST@ [expr {$count - 0.5}] @LABELS@ $labels @SUMMARY@ $summary @MINUS@ \u2212] {
+reset
+set terminal pngcairo size 640,400 font "sans,10"
+set output "@IMAGE@"
+set encoding utf8
+set tmargin 4.5
+set lmargin 10
+set xrange [-0.5:@LAST@]
+set yrange [@BOTTOM@:@TOP@]
+set xtics 1 scale 0
+set xlabel "frame"
+set ylabel "OUT @MINUS@ REF at decision (mV)"
+set grid ytics linecolor rgb "#dddddd"
+set style fill solid 0.85 border -1
+set boxwidth 0.7
+set key top right vertical font "sans,9" samplen 1.5 opaque
+set label "expected" at graph 0, graph 1.11 right offset -1,0 font "sans,9"
+set label "decoded" at graph 0, graph 1.04 right offset -1,0 font "sans,9"
+set label "@SUMMARY@" at graph 0.98, graph 0.62 right font "sans,9"
+@LABELS@
+set xzeroaxis linetype -1
+plot "@DATA@" using 1:($3 == 1 ? $2 : NaN) with boxes linecolor rgb "@ON@" title "ON", \
+     "@DATA@" using 1:($3 == 2 ? $2 : NaN) with boxes linecolor rgb "@OFF@" title "OFF", \
+     "@DATA@" using 1:($3 == 3 ? $2 : NaN) with boxes linecolor rgb "@NONE@" title "none", \
+     "@DATA@" using 1:($3 == 0 ? $2 : NaN) with boxes linecolor rgb "@DISCARDED@" title "discarded", \
+     "@DATA@" using 1:($3 == 4 ? $2 : NaN) with boxes linecolor rgb "#cc0000" notitle
+}]
+    return [string map [list @ON@ [dict get $colors on] @OFF@ [dict get $colors off] \
+        @NONE@ [dict get $colors none] @DISCARDED@ [dict get $colors discarded]] $script]
+}
+
+# Read the logs, write the data, run gnuplot and copy the PNGs
+proc main {argv} {
+    global root fullscaleLog sceneLog levelsFile buildFolder plotFolder
+    cd $root
+    if {[llength $argv] == 2} {
+        lassign $argv fullscaleLog sceneLog
+    } elseif {[llength $argv] != 0} {
+        fail "usage: plots.tcl ?FULLSCALE_LOG SCENE_LOG?"
+    }
+    if {[auto_execok gnuplot] eq ""} {
+        fail "gnuplot not found (apt-get install -y gnuplot-nox)"
+    }
+
+    # Read the full-scale log
+    report "reading $fullscaleLog"
+    set vsat [read_vsat $levelsFile]
+    lassign [read_fullscale $fullscaleLog] points figures
+    report [format "%d points, S1 full scale %.2f fC, S2 linear to %.1f fC, VSAT %s V" \
+        [llength $points] [dict get $figures s1_fc] [dict get $figures s2_fc] $vsat]
+
+    # Read the scene log
+    report "reading $sceneLog"
+    lassign [decode_scene $sceneLog] frames errors
+    set differences [read_analog $sceneLog [llength $frames]]
+    report "[llength $frames] frames, wrong events: $errors"
+
+    # Write the data and the gnuplot script
+    file mkdir $buildFolder $plotFolder
+    set script [fullscale_plot $points $figures $vsat \
+        $buildFolder/fullscale.dat $buildFolder/fullscale.png]
+    append script [scene_plot $frames $differences $errors \
+        $buildFolder/scene.dat $buildFolder/scene.png]
+    write_text $buildFolder/plots.gp $script
+    report "wrote $buildFolder/fullscale.dat, scene.dat and plots.gp"
+
+    # Run gnuplot, then publish both images
+    file delete -force $buildFolder/fullscale.png $buildFolder/scene.png
+    if {[catch {exec gnuplot $buildFolder/plots.gp 2>@1} output]} {
+        fail "gnuplot failed: $output"
+    }
+    if {$output ne ""} { report "gnuplot: $output" }
+    foreach name {fullscale.png scene.png} {
+        if {![file exists $buildFolder/$name] || [file size $buildFolder/$name] == 0} {
+            fail "gnuplot made no $buildFolder/$name"
+        }
+    }
+    foreach name {fullscale.png scene.png} {
+        file copy -force $buildFolder/$name $plotFolder/$name
+        report "wrote $plotFolder/$name"
+    }
+}
+
+main $argv
