@@ -15,7 +15,9 @@
 VAMP vamp VSS {vamp_level}
 VSAT vsatsrc VSS {vsat_level}
 RSAT vsatsrc vsat 1k
-VREF vrefsup VSS {vddh}
+* The reference master's supply follows VDDH, as it would on the chip, but
+* through its own source, so a power measurement leaves it out.
+EREF vrefsup VSS VDDH VSS 1
 
 * column bias
 XREF iref vrefsup VDDH fujev_reference iref={iref}

@@ -103,6 +103,10 @@ Every decision is taken 7.5 us after ENRD rises, well within the 20 us that the 
 
 ## Measured figures
 
+![BUF reading S1 and S2 against photocharge at tt](plots/fullscale.png)
+
+![OUT minus REF at the decision and the event of each frame of the scene at tt](plots/scene.png)
+
 From `signoff run signoff/fujev.toml` on the design at commit 781278d, schematic netlists.
 
 | Figure | tt | ss_cold | ff_hot |
@@ -122,6 +126,8 @@ From `signoff run signoff/fujev.toml` on the design at commit 781278d, schematic
 | Subtractor phase margin (deg) | 125.8 | 127.6 | 126.6 |
 | Comparator phase margin (deg) | 88.9 | 89.4 | 88.4 |
 | Test mode and frames, wrong events | 0 | 0 | 0 |
+
+OUT minus REF at the decision, as the scene plot shows it, includes the 12 mV event step on REF and the OTA's own offset of a few millivolts, which auto-zero stores on REF and the comparator takes off again.
 
 At tt only: offset sigma 0.101 mV with a mean of 0.296 mV over 30 mismatch samples, noise 1.28 mVrms, power 0.153 uW, and no wrong event in the 19-frame scene.
 
