@@ -29,10 +29,13 @@ XMP1 VBP VBP VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2
 XMPOFF VBP en VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.13 as=0.13 pd=1.46 ps=1.46
 
 * cascode gate from the amplifier's steady line
+* The diode and its pull-up sit in their own well on VAMP. A well on VDDH
+* would put a p+ junction from VAMP to VDDH in every column, forward-biased
+* whenever VAMP leads VDDH at power-up.
 * copy of the NMOS master
 XMN2 VCASP VBN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* weak diode, about 1.6 V below VAMP, leaves the input device 0.3 V of drain headroom
-XMP2 VCASP VCASP VAMP VDDH sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=8 ad=0.15 as=0.15 pd=1.6 ps=1.6
+* weak diode, 1.5 to 1.7 V below VAMP, leaves the input device 0.3 V of drain headroom
+XMP2 VCASP VCASP VAMP VAMP sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=10 ad=0.13 as=0.13 pd=1.46 ps=1.46
 * minimum size pull-up, cascodes off when gated
-XMCOFF VCASP en VAMP VDDH sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.13 as=0.13 pd=1.46 ps=1.46
+XMCOFF VCASP en VAMP VAMP sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.13 as=0.13 pd=1.46 ps=1.46
 .ends fujev_bias

@@ -88,4 +88,37 @@ The plan was reviewed before any design work by readers who had no part in it. T
      - The first two frames after power-up are discarded. test_mode starts with an extra frame at TP = 0 and requires GAIN = GAIN_PREV = S1 in each decided frame. The sequencer, when built, must discard two frames.
      - test_mode and every frame bench discard two frames, and the frame benches show the false event in frame 1: frame 1 after power-up does decode a false event in the frame benches, and the decided frames are all right
 
-The departures of the first cut from the plan, listed in the design notes, came after this review. The steady VAMP line for the amplifier is the fix for S1 and changes the plan's supply scheme, so it needs a review of its own, which has not been held yet.
+Review of the departures
+------------------------
+
+The departures of the first cut from the plan, listed in the design notes, were reviewed in the same way by a reader with no part in them, who had only the specification, the plan and the departures, and worked the cases by hand and with one-device runs of the kit's models.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, result
+   * - D1
+     - V* follows VAMP one for one, and the charge on X turns a VAMP change between a store and the next decision into 2.0 to 2.2 times that change at OUT. A 6 mV change of VAMP gives an event in every pixel, so the case S1 moves from VDDH to VAMP.
+     - Breaks function unless VAMP is held
+     - VAMP must not change by more than 0.5 mV between a store and the next decision, and never exceed VDDH by more than 0.3 V. The datasheet states both. The source of VAMP (a regulator on VDDH with 0.17 V of headroom at ss_cold) and a bench that steps VAMP by the allowed change are not built. A reset level referred to VSS (NMOS-input amplifier, PMOS-input comparator) would remove the need.
+     - Open, listed as vamp_source in the pending list
+   * - D2
+     - The VCASP master diode had its source on VAMP in a VDDH well, a p+ junction from VAMP to VDDH in every column that forward-biases when VAMP leads VDDH at power-up.
+     - Breaks power-up, latch-up risk
+     - The diode and its pull-up sit in their own well on VAMP, resized to w=0.42 l=10 for 1.5 to 1.7 V below VAMP. The datasheet gives the power-up order.
+     - fd_gain and sub_loop rerun at every corner after the change: gain 0.998, phase margin 126 to 127 degrees
+   * - D3
+     - SF1OUT parked at VDDH while SMP2 is still closed would pull CS2 by up to 226 mV, dependent on the signal.
+     - Degrades S2
+     - Already handled: SMP2 opens at 8.9 us and ENFE falls at 9.0 us, so the park follows the sample by 0.1 us. The sequencer must keep that order, which its pending entry says.
+     - fullscale at every corner, S2 linearity under 1.5%
+   * - D4
+     - With TX at l=2 the transfer level is still 1.7 to 1.8 V, so FD+CS bottoms out near 1.75 V and S2's linear limit is about 100 fC at ff_hot, not 134 fC. Dynamic range on the model would then come to about 79 dB, under the 80 dB stretch row.
+     - Degrades a stretch row
+     - None yet. Row 3 holds (S2/S1 of 25 or more). A higher VTXH or a lower transfer level would extend S2.
+     - fullscale: S2 full scale 101 fC at ff_hot, 126 fC at tt

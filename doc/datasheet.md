@@ -50,7 +50,9 @@ The column reads UP, DN, GAIN and GAIN_PREV after ENRD falls and decodes each fr
 | VDD | supply | 1.8 V +- 10% | latch supply |
 | VSS | supply | 0 V | ground |
 
-VAMP must be as steady between frames as VRST. The amplifier's reset level V* follows VAMP one for one and does not follow VDDH, so a 7 mV step of VDDH between two frames gives no event, while a step of VAMP would.
+VAMP must be as steady between frames as VRST. The amplifier's reset level V* follows VAMP one for one and does not follow VDDH, so a 7 mV step of VDDH between two frames gives no event. OUT moves 2.1 times any change of VAMP between a frame's store and the next decision, so VAMP must not change by more than 0.5 mV in that time. VAMP must never exceed VDDH by more than 0.3 V. Bring VDDH up before VAMP and take it down after.
+
+CLR only forces the memory selection to S1 and clears no latch.
 
 ## Operating levels
 

@@ -7,9 +7,9 @@ These notes record where the first cut of the pixel differs from its plan, and w
 | Item | Plan | As built | Reason |
 |---|---|---|---|
 | Amplifier supply | PMOS input and VCASP on VDDH, V* about 2.3 V | input, cascode, reset switch well and the VCASP master on VAMP, a steady 2.8 V line; V* is 1.78 V (tt), 1.68 V (ss_cold), 1.90 V (ff_hot) | A 7 mV step of VDDH between frames moved V* with it and the charge on X turned it into 14 mV at OUT, a false event in every pixel (case S1 of the design review) |
-| VCASP | about 1.47 V below the amplifier supply | about 1.6 V below VAMP | The weak diode in the column bias sees body effect from its VDDH well. The input device keeps 0.26 to 0.46 V of drain headroom |
+| VCASP | about 1.47 V below the amplifier supply | 1.5 to 1.7 V below VAMP, from a w=0.42 l=10 diode in its own well on VAMP | A well on VDDH put a junction from VAMP to VDDH in every column (finding D2 of the design review). The input device keeps about 0.3 V of drain headroom |
 | VTXL | 1.8 V | 1.5 V | At 1.8 V the photodiode held only 4.4 to 5.0 fC in a 1 ms frame. At 1.5 V it holds 7.0 to 7.6 fC, which still fits FD's window |
-| TX | not sized | w=0.6 l=2 | With l=0.6 the transfer level reached 1.95 V at ff_hot and S2's linear limit fell to 79 fC |
+| TX | not sized | w=0.6 l=2 | With l=0.6 the transfer level reached 1.95 V at ff_hot and S2's linear limit fell to 79 fC. At l=2 it is still 1.7 to 1.8 V, so S2's full scale is 101 to 150 fC rather than the planned 134 fC, and the 80 dB stretch row is at risk (finding D4) |
 | FD | 12 fF from junctions and SF1 | a 7.6 fF MIM on FD | The junctions and SF1's gate give only about 1.8 fF |
 | CT | about 1 fF | 2.6 fF MIM, TP step 0.136 V | The kit's 0.8 fF MOM capacitor spreads 21% over the capacitor corners while FD is mostly MIM, so its step would not track FD's gain |
 | Idle nodes | floating | SF1OUT parked at VDDH while ENFE is low, BUF and OUT held at VSS while ENRD is low, cascode gated with ENRD | Floating, each carried a level from one frame into the next (lag, read errors and a 20 mV loss of the stored frame) |
