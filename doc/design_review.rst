@@ -21,12 +21,12 @@ The plan was reviewed before any design work by readers who had no part in it. T
      - The photodiode's transfer noise sqrt(kT Cpd) was left out of the noise budget.
      - Breaks the noise row
      - Smaller photodiode and larger FD, and the term is printed.
-     - noise prints each term, all finite and positive: at tt FD 0.70, photodiode transfer 0.66, memory 0.28, followers 0.70, amplifier reset 0.30 and amplifier 0.23 mV, 1.28 mVrms in total
+     - noise prints each term, all finite and positive: at tt FD 0.69, photodiode transfer 0.66, memory 0.28, followers 0.69, amplifier reset 0.30 and amplifier 0.23 mV, 1.27 mVrms in total
    * - R3
      - A test pulse after reset lands on FD+CS, and levels 0, +25, -25, 0 give +25, -50 and +25 mV.
      - Breaks the test-mode row
      - TP steps between the transfer and SMP1 with OVF off, test mode leaves out the transfer, and the levels are 0, 0, +a, 0, 0.
-     - test_mode at every corner, printing the BUF steps: no wrong event at any corner, with BUF steps of +24.9 and -24.9 mV at tt, +25.7 and -25.8 at ss_cold, +23.0 and -23.0 at ff_hot
+     - test_mode at every corner, printing the BUF steps: no wrong event at any corner, with BUF steps of +24.9 and -25.0 mV at tt, +25.8 and -25.8 at ss_cold, +23.0 and -23.0 at ff_hot
    * - R4
      - NMOS switches on SAT lines cannot pass 2 to 2.6 V at ss_cold, so the gain choice becomes a coin toss.
      - Breaks function at ss_cold
@@ -41,7 +41,7 @@ The plan was reviewed before any design work by readers who had no part in it. T
      - ngspice's default gmin across every junction leaks 0.55 pA into X, 6 mV in 1 ms.
      - Breaks drift and test mode in simulation
      - The configuration sets gmin=1e-15, and drift prints the leakage it implies on X and on REF.
-     - drift at every corner: 0.016, 0.023 and 0.027 mV, with 1.4, 2.1 and 2.4 fA into X and 27, 26 and 134 fA onto REF
+     - drift at every corner: 0.018, 0.030 and 0.029 mV, with 1.6, 2.7 and 2.6 fA into X and 27, 25 and 135 fA onto REF
    * - R7
      - With no hysteresis a pixel at VSAT changes gain on a third of its frames, each change an event.
      - Breaks function (events with nothing moving)
@@ -51,7 +51,7 @@ The plan was reviewed before any design work by readers who had no part in it. T
      - The photodiode's subthreshold tail gives image lag, so a 15 mV OFF after a bright frame is missed.
      - Breaks function for steps of 12 to 22 mV
      - Flushed reset (reset line at 1.0 V with TX high, then VRST) and a reset pulse of 0.1 us.
-     - scene has a 19 mV OFF step right after a bright S1 frame: decoded OFF at tt, and fullscale shows -0.7 mV of lag after 200 fC at tt
+     - scene has a 19 mV OFF step right after a bright S1 frame: decoded OFF at tt, and fullscale shows -0.68 mV of lag after 200 fC at tt
    * - R9
      - The auto-zero switch's own injection raised REF by 5 to 6 mV.
      - Degrades margin

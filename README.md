@@ -24,20 +24,20 @@ The IP is hand-written SPICE in `cells/`, one block a file, simulated with the k
 
 ## Results
 
-Every figure below comes from the schematic (transistor-level netlists with junction areas and estimated wire loads, no layout extracted yet), from `signoff run signoff/fujev.toml` on the design at commit 781278d. The corners are tt (1.8 V and 3.3 V, 27 C), ss_cold (1.62 V and 2.97 V, 0 C) and ff_hot (1.98 V and 3.63 V, 70 C).
+Every figure below comes from the schematic (transistor-level netlists with junction areas and estimated wire loads, no layout extracted yet), from `signoff run signoff/fujev.toml` on the design at commit 268d10b. The corners are tt (1.8 V and 3.3 V, 27 C), ss_cold (1.62 V and 2.97 V, 0 C) and ff_hot (1.98 V and 3.63 V, 70 C).
 
 | Row | Limit | tt | Worst corner | Source | Status |
 |---|---|---|---|---|---|
 | Frame-difference gain | 0.9 to 1.1 V/V | 0.998 | 0.998 (ff_hot) | schematic | met; the limit asks for the extracted core, which is pending |
-| Offset sigma, 30 mismatch samples | at most 5 mV | 0.101 (mean 0.296) | tt only | schematic | met; extracted core pending |
+| Offset sigma, 30 mismatch samples | at most 5 mV | 0.100 (mean 0.297) | tt only | schematic | met; extracted core pending |
 | S2/S1 full-scale charge | at least 10 | 28.0 | 25.2 (ss_cold) | schematic | met |
-| Drift of the stored frame in 1 ms | at most 4 mV | 0.016 | 0.027 (ff_hot) | schematic | met |
-| Frame-difference noise | at most 1.5 mVrms | 1.28 | tt only | schematic, .noise plus sampled kT/C | met |
+| Drift of the stored frame in 1 ms | at most 4 mV | 0.018 | 0.030 (ss_cold) | schematic | met |
+| Frame-difference noise | at most 1.5 mVrms | 1.27 | tt only | schematic, .noise plus sampled kT/C | met |
 | Power at 1000 frames a second | at most 1 uW | 0.153 | tt only | schematic | met |
 | Test mode, wrong events | 0 | 0 | 0 at every corner | schematic | met; extracted core pending |
 | Scene, wrong events | 0 | 0 | tt only | schematic | met |
 | Frames, wrong events | 0 | 0 | 0 at every corner | schematic | met |
-| Subtractor phase margin | at least 60 deg | 125.8 | 125.8 (tt) | schematic | met |
+| Subtractor phase margin | at least 60 deg | 126.0 | 126.0 (tt) | schematic | met |
 | Comparator phase margin | at least 60 deg | 88.9 | 88.4 (ff_hot) | schematic | met |
 | Model against transistors | at most 3 mV | | | | pending, the model is not built |
 | Sequencer bench, reset test, slack, routing | 0 failures, no negative slack | | | | pending, the sequencer is not built |
@@ -53,7 +53,7 @@ make sim     # the long scene at tt, with each frame's decoded event beside the 
 make test    # the script tests, then signoff run on every configuration in signoff/
 ```
 
-`make test` is what CI runs (`.ci/run`). It takes about 7 minutes on 8 cores.
+`make test` is what CI runs (`.ci/run`). It took 6 minutes on 8 cores.
 
 ## Tools
 

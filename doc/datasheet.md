@@ -109,7 +109,7 @@ Every decision is taken 7.5 us after ENRD rises, well within the 20 us that the 
 
 ![OUT minus REF at the decision and the event of each frame of the scene at tt](plots/scene.png)
 
-From `signoff run signoff/fujev.toml` on the design at commit 781278d, schematic netlists.
+From `signoff run signoff/fujev.toml` on the design at commit 268d10b, schematic netlists.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -121,19 +121,19 @@ From `signoff run signoff/fujev.toml` on the design at commit 781278d, schematic
 | S2 linearity through the S1 window (%) | 0.43 | 0.51 | 1.40 |
 | FD capacitance (fF) | 12.3 | 14.9 | 10.1 |
 | BUF in darkness, S1 (V) | 2.42 | 2.44 | 2.35 |
-| Drift of the stored frame in 1 ms (mV) | 0.016 | 0.023 | 0.027 |
-| Leakage into X (fA) | 1.4 | 2.1 | 2.4 |
-| Drift of REF in 1 ms (mV) | 0.26 | 0.25 | 1.30 |
-| Test-mode BUF steps (mV) | +24.9, -24.9, 0.04 | +25.7, -25.8, 0.01 | +23.0, -23.0, -0.01 |
-| Subtractor phase margin (deg) | 125.8 | 127.6 | 126.6 |
+| Drift of the stored frame in 1 ms (mV) | 0.018 | 0.030 | 0.029 |
+| Leakage into X (fA) | 1.6 | 2.7 | 2.6 |
+| Drift of REF in 1 ms (mV) | 0.26 | 0.25 | 1.31 |
+| Test-mode BUF steps (mV) | +24.9, -25.0, 0.06 | +25.8, -25.8, 0.01 | +23.0, -23.0, 0.00 |
+| Subtractor phase margin (deg) | 126.0 | 127.0 | 127.1 |
 | Comparator phase margin (deg) | 88.9 | 89.4 | 88.4 |
 | Test mode and frames, wrong events | 0 | 0 | 0 |
 
 OUT minus REF at the decision, as the scene plot shows it, includes the 12 mV event step on REF and the OTA's own offset of a few millivolts, which auto-zero stores on REF and the comparator takes off again.
 
-At tt only: offset sigma 0.101 mV with a mean of 0.296 mV over 30 mismatch samples, noise 1.28 mVrms, power 0.153 uW, and no wrong event in the 19-frame scene.
+At tt only: offset sigma 0.100 mV with a mean of 0.297 mV over 30 mismatch samples, noise 1.27 mVrms, power 0.153 uW, and no wrong event in the 19-frame scene.
 
-The noise is an estimate, because ngspice has no periodic noise analysis. Its terms at OUT, for a difference of two frames, are FD reset 0.70 mV, photodiode transfer 0.66 mV, memory sampling 0.28 mV, source followers 0.70 mV (SF1 0.45, SF2 0.53), amplifier reset 0.30 mV and amplifier in the decision 0.23 mV. The power at tt is 0.116 uW from VDDH (pixel, one gated column bias and the reference mirror output), 0.036 uW from VAMP, 0.4 nW from VDD and 0.2 nW of control-line charge.
+The noise is an estimate, because ngspice has no periodic noise analysis. Its terms at OUT, for a difference of two frames, are FD reset 0.69 mV, photodiode transfer 0.66 mV, memory sampling 0.28 mV, source followers 0.69 mV (SF1 0.45, SF2 0.53), amplifier reset 0.30 mV and amplifier in the decision 0.23 mV. The power at tt is 0.116 uW from VDDH (pixel, one gated column bias and the reference mirror output), 0.036 uW from VAMP, 0.4 nW from VDD and 0.2 nW of control-line charge.
 
 ## Limitations
 
