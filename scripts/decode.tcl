@@ -6,10 +6,8 @@
 #   frame K expect EVENT [gain S1|S2] up V dn V gain V gainprev V vdd V
 # with EVENT one of on, off, none. Frames before "discard N" are not judged.
 
-proc fail {message} {
-    puts stderr "decode: $message"
-    exit 1
-}
+set ::program decode
+source [file join [file dirname [file normalize [info script]]] common.tcl]
 
 # Level of a latch output, or x between the thresholds
 proc level {volts vdd} {
@@ -32,10 +30,7 @@ proc decode_event {up dn gain gainprev} {
 }
 
 proc read_frames {path} {
-    if {![file readable $path]} { fail "cannot read $path" }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
+    set text [read_text $path]
 
     set frames {}
     set discard ""
@@ -56,10 +51,7 @@ proc read_frames {path} {
             fail "unreadable frame line: $line"
         }
         foreach value [list $up $dn $gain $gainprev $vdd] {
-            # Reject nan and inf too, which ngspice prints for a failed measure
-            if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]} {
-                fail "not a number in: $line"
-            }
+            if {![is_number $value]} { fail "not a number in: $line" }
         }
         if {$vdd <= 0} { fail "supply not positive in: $line" }
         lappend frames [list $index $expect $expectgain $up $dn $gain $gainprev $vdd]

@@ -8,6 +8,10 @@
 # Data files and the gnuplot script go to build/plots. Usage:
 #   tclsh scripts/plots.tcl ?FULLSCALE_LOG SCENE_LOG?
 
+# Load the shared procedures
+set ::program plots
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+
 # Set the default paths
 set root [file dirname [file dirname [file normalize [info script]]]]
 set fullscaleLog build/signoff/fujev.sim.fullscale/spec/fullscale/tt/run.log
@@ -16,30 +20,10 @@ set levelsFile benches/lib/levels.spice
 set buildFolder build/plots
 set plotFolder doc/plots
 
-# Print an error and stop
-proc fail {message} {
-    puts stderr "plots: $message"
-    exit 1
-}
-
 # Print progress
 proc report {message} {
     puts "plots: $message"
     flush stdout
-}
-
-# Check a plain decimal number
-proc is_number {value} {
-    return [regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]
-}
-
-# Read a whole file
-proc read_text {path} {
-    if {![file readable $path]} { fail "cannot read $path" }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    return $text
 }
 
 # Write a whole file

@@ -4,17 +4,12 @@
 # Reads one figure from the run log of every mismatch sample of a bench and
 # prints its mean, sample standard deviation and extremes.
 #   sample_stats.tcl FIGURE LOG...
-proc fail {message} {
-    puts stderr "sample_stats: $message"
-    exit 1
-}
+set ::program sample_stats
+source [file join [file dirname [file normalize [info script]]] common.tcl]
 
 # Return the figure's last printed value in one log
 proc read_figure {path figure} {
-    if {![file readable $path]} { fail "cannot read $path" }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
+    set text [read_text $path]
     set value ""
     foreach line [split $text "\n"] {
         if {[regexp "^\\s*$figure\\s*=\\s*(\\S+)\\s*\$" $line -> found]} {
@@ -22,9 +17,7 @@ proc read_figure {path figure} {
         }
     }
     if {$value eq ""} { fail "no $figure in $path" }
-    if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]} {
-        fail "$figure in $path is not a number: $value"
-    }
+    if {![is_number $value]} { fail "$figure in $path is not a number: $value" }
     return $value
 }
 
