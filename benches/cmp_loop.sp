@@ -1,6 +1,5 @@
 * Fujev comparator auto-zero loop
 .include benches/lib/levels.spice
-.include benches/lib/reference.spice
 .include benches/lib/column.spice
 .include cells/fujev_core.spice
 
@@ -17,7 +16,6 @@ VDD vdd 0 {vdd}
 VAMP vamp 0 {vamp_level}
 VSATS vsat_src 0 {vsat_level}
 RSAT vsat_src vsat 1k
-VREFSUP refsup 0 {vddh}
 VTHS vth_src 0 {vth_rest}
 RTH vth_src vth 1k
 
@@ -25,10 +23,7 @@ RTH vth_src vth 1k
 VENRD enrd_src 0 {vddh}
 RENRD enrd_src enrd 1k
 VENFE enfe 0 0
-XREF iref refsup vddh fujev_reference iref={iref}
-XBIAS iref enfe enrd vbn_col vbp_col vcasp_col vamp vddh 0 fujev_bias
-XWBN vbn_col vbn fujev_column_wire
-XWCP vcasp_col vcasp fujev_column_wire
+XCOL enfe enrd vbn vbp_unused vcasp vamp vddh 0 fujev_column
 
 * memory buffer level at BUF, with the test voltage
 VBUF buf_src 0 dc 2.2 ac 1

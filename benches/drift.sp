@@ -1,6 +1,5 @@
 * Stored frame drift with the amplifier gated off
 .include benches/lib/levels.spice
-.include benches/lib/reference.spice
 .include benches/lib/column.spice
 .include benches/lib/drive.spice
 .include cells/fujev_core.spice
@@ -16,7 +15,6 @@
 VDDH vddh 0 {vddh}
 VDD vdd 0 {vdd}
 VAMP vamp 0 {vamp_level}
-VSUP refsup 0 {vddh}
 VSAT vsat_src 0 {vsat_level}
 RSAT vsat_src vsat 1k
 
@@ -26,11 +24,7 @@ XDRV tx rst rst_n ovf ovf_n vrst enfe enrd smp1 smp2 phi1_n vth sat sat_n
 + fujev_drive tframe={tframe} t0={t0}
 
 * column bias
-XREF iref refsup vddh fujev_reference iref={iref}
-XBIAS iref enfe enrd vbn_col vbp_col vcasp_col vamp vddh 0 fujev_bias
-XWBN vbn_col vbn fujev_column_wire
-XWBP vbp_col vbp fujev_column_wire
-XWCP vcasp_col vcasp fujev_column_wire
+XCOL enfe enrd vbn vbp vcasp vamp vddh 0 fujev_column
 
 * The same SF1OUT level in both frames, so the memory is sampled again
 * with the stored level and BUF falls and returns as gating makes it.

@@ -3,7 +3,6 @@
 .include benches/lib/drive.spice
 .include benches/lib/photodiode.spice
 .include benches/lib/column.spice
-.include benches/lib/reference.spice
 .include cells/fujev_core.spice
 .include cells/fujev_pixel.spice
 
@@ -19,7 +18,6 @@
 * supplies and steady lines
 VDDH vddh 0 {vddh}
 VDD vdd 0 {vdd}
-VREFS vrefsup 0 {vddh}
 VAMP vamp 0 {vamp_level}
 VTP tp 0 0
 
@@ -29,11 +27,7 @@ VTP tp 0 0
 VSAT vsat 0 {vddh-0.1}
 
 * column bias
-XREF iref vrefsup vddh fujev_reference iref={iref}
-XBIAS iref enfe enrd vbn_col vbp_col vcasp_col vamp vddh 0 fujev_bias
-XWIREN vbn_col vbn fujev_column_wire
-XWIREP vbp_col vbp fujev_column_wire
-XWIREC vcasp_col vcasp fujev_column_wire
+XCOL enfe enrd vbn vbp vcasp vamp vddh 0 fujev_column
 
 * frame drive
 XDRV tx rst rst_n ovf ovf_n vrst enfe enrd smp1 smp2 phi1_n vth sat sat_n load_n

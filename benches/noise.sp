@@ -30,12 +30,7 @@ VSATS vsats 0 {vsat_level}
 VTHS vths 0 {vth_rest}
 VON on 0 {vddh}
 VLON lon 0 {vdd}
-VSUP refsup 0 {vddh}
-XREF iref refsup vddh fujev_reference iref={iref}
-XBIAS iref on on vbn_col vbp_col vcasp_col vamps vddh 0 fujev_bias
-XWBN vbn_col vbn fujev_column_wire
-XWBP vbp_col vbp fujev_column_wire
-XWCP vcasp_col vcasp fujev_column_wire
+XCOL on on vbn vbp vcasp vamps vddh 0 fujev_column
 
 * Weakly conducting switches set the DC level of each held node, with a
 * pole below 1 Hz, so no fully-on thick-oxide NMOS sits in a noise path.

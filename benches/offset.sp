@@ -1,6 +1,5 @@
 * Fujev event decision offset
 .include benches/lib/levels.spice
-.include benches/lib/reference.spice
 .include benches/lib/column.spice
 .include cells/fujev_core.spice
 
@@ -19,7 +18,6 @@ VDD vdd 0 {vdd}
 VAMP vamp 0 {vamp_level}
 VSATS vsat_src 0 {vsat_level}
 RSAT vsat_src vsat 1k
-VREFSUP refsup 0 {vddh}
 VTHS vth_src 0 {vth_rest}
 RTH vth_src vth 1k
 
@@ -27,11 +25,7 @@ RTH vth_src vth 1k
 VENRD enrd_src 0 {vddh}
 RENRD enrd_src enrd 1k
 VENFE enfe 0 0
-XREF iref refsup vddh fujev_reference iref={iref}
-XBIAS iref enfe enrd vbn_col vbp_col vcasp_col vamp vddh 0 fujev_bias
-XWBN vbn_col vbn fujev_column_wire
-XWBP vbp_col vbp fujev_column_wire
-XWCP vcasp_col vcasp fujev_column_wire
+XCOL enfe enrd vbn vbp vcasp vamp vddh 0 fujev_column
 
 * S1 sample held on the memory through SMP1, ramped after the store
 VSF1 sf1_src 0 PWL(0 {sf1_level} {tstrobe} {sf1_level} {tstart} {sf1_level+ramp}

@@ -1,6 +1,5 @@
 * Subtraction amplifier loop gain
 .include benches/lib/levels.spice
-.include benches/lib/reference.spice
 .include benches/lib/column.spice
 .include cells/fujev_core.spice
 
@@ -8,7 +7,6 @@
 VDDH vddh 0 {vddh}
 VDD vdd 0 {vdd}
 VAMP vamp 0 {vamp_level}
-VSUP refsup 0 {vddh}
 VSAT vsat_src 0 {vsat_level}
 RSAT vsat_src vsat 1k
 VTH vth_src 0 {vth_rest}
@@ -18,11 +16,7 @@ RTH vth_src vth 1k
 VENRD enrd_src 0 {vddh}
 RENRD enrd_src enrd 1k
 VENFE enfe 0 0
-XREF iref refsup vddh fujev_reference iref={iref}
-XBIAS iref enfe enrd vbn_col vbp_col vcasp_col vamp vddh 0 fujev_bias
-XWBN vbn_col vbn fujev_column_wire
-XWBP vbp_col vbp fujev_column_wire
-XWCP vcasp_col vcasp fujev_column_wire
+XCOL enfe enrd vbn vbp vcasp vamp vddh 0 fujev_column
 
 * memory tracking a steady SF1OUT on S1, so BUF has its own source impedance
 VSF sf_src 0 0.9

@@ -4,7 +4,6 @@
 .include benches/lib/levels.spice
 .include benches/lib/drive.spice
 .include benches/lib/column.spice
-.include benches/lib/reference.spice
 .include benches/lib/photodiode.spice
 .include cells/fujev_core.spice
 .include cells/fujev_pixel.spice
@@ -15,16 +14,9 @@
 VAMP vamp VSS {vamp_level}
 VSAT vsatsrc VSS {vsat_level}
 RSAT vsatsrc vsat 1k
-* The reference master's supply follows VDDH, as it would on the chip, but
-* through its own source, so a power measurement leaves it out.
-EREF vrefsup VSS VDDH VSS 1
 
 * column bias
-XREF iref vrefsup VDDH fujev_reference iref={iref}
-XBIAS iref ENFE ENRD vbnc vbpc vcaspc vamp VDDH VSS fujev_bias
-XWN vbnc vbn fujev_column_wire
-XWP vbpc vbp fujev_column_wire
-XWC vcaspc vcasp fujev_column_wire
+XCOL ENFE ENRD vbn vbp vcasp vamp VDDH VSS fujev_column
 
 * frame drive
 XDRV tx rst rst_n ovf ovf_n vrst ENFE ENRD smp1 smp2 phi1_n vth sat sat_n load_n
