@@ -46,14 +46,19 @@ RPD1 pd1 pdlevel 1e12 noisy=0
 XCM1 sf1n 0 sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 
 * memory buffer and amplifier in the decision, amplifier reset open
+* With the reset switch open, X has no DC path and the operating point put
+* the amplifier at a rail. A noiseless 100 GOhm from X to OUT holds X at V*,
+* with its pole under 20 Hz, well below the 1 kHz start of the integration.
 XMEM2 sflevel smpweak 0 lon 0 on vbp buf2 vddh 0 fujev_memory
 XCORE2 buf2 out2 on on vbn vcasp vamps vsats vths 0 on on 0 on on cmp2 vddh vdd 0
 + fujev_core
+RHOLD2 xcore2.xsub.x out2 1e11 noisy=0
 
 * amplifier alone, BUF from a quiet source
 VBUF3 buf3 0 2.3 AC 1
 XCORE3 buf3 out3 on on vbn vcasp vamps vsats vths 0 on on 0 on on cmp3 vddh vdd 0
 + fujev_core
+RHOLD3 xcore3.xsub.x out3 1e11 noisy=0
 
 .tran 20n {t0+nframes*tframe}
 .save v(kelvin) v(sf1n) v(out2) v(out3) v(pd) v(xtb.xpix.xfe.fd) v(xtb.xpix.xmem.cs1) v(xtb.xpix.buf) v(xtb.xpix.out)
@@ -108,6 +113,19 @@ echo "g_fd = $&g_fd"
 * source follower and amplifier noise, integrated from 1 kHz
 * The node list saved for the transient would leave .noise with no data.
 save all
+
+* check that both amplifiers sit at V* with OUT on X
+op
+let offset2 = abs(v(out2) - v(xcore2.xsub.x))
+let offset3 = abs(v(out3) - v(xcore3.xsub.x))
+let vstar = v(xcore3.xsub.x)
+echo "noise: V* $&vstar V, OUT off X by $&offset2 and $&offset3 V"
+let biased = 0
+if offset2 < 0.01
+  if offset3 < 0.01
+    let biased = 1
+  end
+end
 noise v(sf1n) vfdl dec 20 1k 10g
 setplot noise2
 let sf1_v = onoise_total
@@ -137,14 +155,18 @@ let sf_mv = sqrt(sf1_mv^2 + sf2_mv^2)
 let amp_mv = noise6.amp_v * 1000
 
 let vn_mv = sqrt(fd_mv^2 + pd_mv^2 + memory_mv^2 + sf_mv^2 + amp_reset_mv^2 + amp_mv^2)
-echo "fd_mv = $&fd_mv"
-echo "pd_mv = $&pd_mv"
-echo "memory_mv = $&memory_mv"
-echo "sf_mv = $&sf_mv"
-echo "sf1_mv = $&sf1_mv"
-echo "sf2_mv = $&sf2_mv"
-echo "amp_reset_mv = $&amp_reset_mv"
-echo "amp_mv = $&amp_mv"
-echo "vn_mv = $&vn_mv"
+if op1.biased = 1
+  echo "fd_mv = $&fd_mv"
+  echo "pd_mv = $&pd_mv"
+  echo "memory_mv = $&memory_mv"
+  echo "sf_mv = $&sf_mv"
+  echo "sf1_mv = $&sf1_mv"
+  echo "sf2_mv = $&sf2_mv"
+  echo "amp_reset_mv = $&amp_reset_mv"
+  echo "amp_mv = $&amp_mv"
+  echo "vn_mv = $&vn_mv"
+else
+  echo "noise: an amplifier is off its operating point, no figures"
+end
 .endc
 .end
