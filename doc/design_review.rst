@@ -21,7 +21,7 @@ The plan was reviewed before any design work by readers who had no part in it. T
      - The photodiode's transfer noise sqrt(kT Cpd) was left out of the noise budget.
      - Breaks the noise row
      - Smaller photodiode and larger FD, and the term is printed.
-     - noise prints each term, all finite and positive: at tt FD 0.69, photodiode transfer 0.66, memory 0.28, followers 0.69, amplifier reset 0.30 and amplifier 0.23 mV, 1.27 mVrms in total
+     - noise prints each term, all finite and positive: at tt FD 0.69, photodiode transfer 0.66, memory 0.28, followers 1.17, amplifier reset 0.30 and amplifier 0.55 mV, 1.66 mVrms in total, which misses the row (pending)
    * - R3
      - A test pulse after reset lands on FD+CS, and levels 0, +25, -25, 0 give +25, -50 and +25 mV.
      - Breaks the test-mode row

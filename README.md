@@ -24,7 +24,7 @@ The IP is hand-written SPICE in `cells/`, one block a file, simulated with the k
 
 ## Results
 
-Every figure below comes from the schematic (transistor-level netlists with junction areas and estimated wire loads, no layout extracted yet), from `signoff run signoff/fujev.toml` on the design at commit 268d10b. The corners are tt (1.8 V and 3.3 V, 27 C), ss_cold (1.62 V and 2.97 V, 0 C) and ff_hot (1.98 V and 3.63 V, 70 C).
+Every figure below comes from the schematic (transistor-level netlists with junction areas and estimated wire loads, no layout extracted yet), from `signoff run signoff/fujev.toml` on the design at commit 39cde00. The corners are tt (1.8 V and 3.3 V, 27 C), ss_cold (1.62 V and 2.97 V, 0 C) and ff_hot (1.98 V and 3.63 V, 70 C).
 
 | Row | Limit | tt | Worst corner | Source | Status |
 |---|---|---|---|---|---|
@@ -32,7 +32,7 @@ Every figure below comes from the schematic (transistor-level netlists with junc
 | Offset sigma, 30 mismatch samples | at most 5 mV | 0.100 (mean 0.297) | tt only | schematic | met; extracted core pending |
 | S2/S1 full-scale charge | at least 10 | 28.0 | 25.2 (ss_cold) | schematic | met |
 | Drift of the stored frame in 1 ms | at most 4 mV | 0.018 | 0.030 (ss_cold) | schematic | met |
-| Frame-difference noise | at most 1.5 mVrms | 1.27 | tt only | schematic, .noise plus sampled kT/C | met |
+| Frame-difference noise | at most 1.5 mVrms | 1.66 | tt only | schematic, .noise plus sampled kT/C | missed, pending: the memory buffer and amplifier add thermal noise over OUT's whole bandwidth |
 | Power at 1000 frames a second | at most 1 uW | 0.153 | tt only | schematic | met |
 | Test mode, wrong events | 0 | 0 | 0 at every corner | schematic | met; extracted core pending |
 | Scene, wrong events | 0 | 0 | tt only | schematic | met |
@@ -44,7 +44,7 @@ Every figure below comes from the schematic (transistor-level netlists with junc
 | Dynamic range (stretch) | at least 80 dB | | | | not measured, needs the model |
 | False events in 300 draws (stretch) | at most 1% | | | | not measured, needs the model |
 
-Every part not built yet is listed in `signoff/pending`, which the test command prints. doc/datasheet.md has the operating levels, the frame timing, the tester procedure and the per-corner figures, and doc/design_review.rst the findings of the plan's review with the bench that covers each.
+Every figure not met and every part not built yet is listed in `signoff/pending`, which the test command prints. doc/datasheet.md has the operating levels, the frame timing, the tester procedure and the per-corner figures, and doc/design_review.rst the findings of the plan's review with the bench that covers each.
 
 ## Commands
 

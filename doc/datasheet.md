@@ -109,7 +109,7 @@ Every decision is taken 7.5 us after ENRD rises, well within the 20 us that the 
 
 ![OUT minus REF at the decision and the event of each frame of the scene at tt](plots/scene.png)
 
-From `signoff run signoff/fujev.toml` on the design at commit 268d10b, schematic netlists.
+From `signoff run signoff/fujev.toml` on the design at commit 39cde00, schematic netlists.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -131,10 +131,10 @@ From `signoff run signoff/fujev.toml` on the design at commit 268d10b, schematic
 
 OUT minus REF at the decision, as the scene plot shows it, includes the 12 mV event step on REF and the OTA's own offset of a few millivolts, which auto-zero stores on REF and the comparator takes off again.
 
-At tt only: offset sigma 0.100 mV with a mean of 0.297 mV over 30 mismatch samples, noise 1.27 mVrms, power 0.153 uW, and no wrong event in the 19-frame scene.
+At tt only: offset sigma 0.100 mV with a mean of 0.297 mV over 30 mismatch samples, noise 1.66 mVrms (over the 1.5 mV limit), power 0.153 uW, and no wrong event in the 19-frame scene.
 
-The noise is an estimate, because ngspice has no periodic noise analysis. Its terms at OUT, for a difference of two frames, are FD reset 0.69 mV, photodiode transfer 0.66 mV, memory sampling 0.28 mV, source followers 0.69 mV (SF1 0.45, SF2 0.53), amplifier reset 0.30 mV and amplifier in the decision 0.23 mV. The power at tt is 0.116 uW from VDDH (pixel, one gated column bias and the reference mirror output), 0.036 uW from VAMP, 0.4 nW from VDD and 0.2 nW of control-line charge.
+The noise is an estimate, because ngspice has no periodic noise analysis. Its terms at OUT, for a difference of two frames, are FD reset 0.69 mV, photodiode transfer 0.66 mV, memory sampling 0.28 mV, source followers 1.17 mV (SF1 0.45, SF2 1.08), amplifier reset 0.30 mV and amplifier in the decision 0.55 mV. SF2 and the amplifier are integrated over OUT's whole bandwidth, which dominates. The power at tt is 0.116 uW from VDDH (pixel, one gated column bias and the reference mirror output), 0.036 uW from VAMP, 0.4 nW from VDD and 0.2 nW of control-line charge.
 
 ## Limitations
 
-The core is not drawn yet, so the rows that the specification holds on the extracted core (gain, offset and test mode) are met on the schematic only. The pixel model, the frame sequencer and its flow are not built, so the dynamic range and false-event figures are not measured. S1's full scale spreads by a factor of two over the corners, mostly with FD's MIM capacitance, and the dark charge at ff_hot over a 1 ms frame has not been simulated.
+The noise estimate of 1.66 mV misses the 1.5 mV limit, because the memory buffer and the amplifier add thermal noise over OUT's whole bandwidth. The core is not drawn yet, so the rows that the specification holds on the extracted core (gain, offset and test mode) are met on the schematic only. The pixel model, the frame sequencer and its flow are not built, so the dynamic range and false-event figures are not measured. S1's full scale spreads by a factor of two over the corners, mostly with FD's MIM capacitance, and the dark charge at ff_hot over a 1 ms frame has not been simulated.
