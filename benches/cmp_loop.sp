@@ -13,7 +13,6 @@
 * supplies and steady lines
 VDDH vddh 0 {vddh}
 VDD vdd 0 {vdd}
-VAMP vamp 0 {vamp_level}
 VSATS vsat_src 0 {vsat_level}
 RSAT vsat_src vsat 1k
 VTHS vth_src 0 {vth_rest}
@@ -23,7 +22,7 @@ RTH vth_src vth 1k
 VENRD enrd_src 0 {vddh}
 RENRD enrd_src enrd 1k
 VENFE enfe 0 0
-XCOL enfe enrd vbn vbp_unused vcasp vamp vddh 0 fujev_column
+XCOL vbn vbp vcasn vddh 0 fujev_column
 
 * memory buffer level at BUF, with the test voltage
 VBUF buf_src 0 dc 2.2 ac 1
@@ -46,7 +45,7 @@ VAZI azi_n_src 0 0
 RAZI azi_n_src azi_n 1k
 
 * core with the pixel's wire loads
-XCORE buf out phi1_n enrd vbn vcasp vamp vsat vth sat sat_n load_n az az_n azi_n
+XCORE buf out phi1_n enrd vbn vbp vcasn vsat vth sat sat_n load_n az az_n azi_n
 + cmp vddh vdd 0 fujev_core
 CWBUF buf 0 2f
 CWOUT out 0 1.5f

@@ -14,7 +14,6 @@
 * supplies and steady lines
 VDDH vddh 0 {vddh}
 VDD vdd 0 {vdd}
-VAMP vamp 0 {vamp_level}
 VSAT vsat_src 0 {vsat_level}
 RSAT vsat_src vsat 1k
 
@@ -24,7 +23,7 @@ XDRV tx rst rst_n ovf ovf_n vrst enfe enrd smp1 smp2 phi1_n vth sat sat_n
 + fujev_drive tframe={tframe} t0={t0}
 
 * column bias
-XCOL enfe enrd vbn vbp vcasp vamp vddh 0 fujev_column
+XCOL vbn vbp vcasn vddh 0 fujev_column
 
 * The same SF1OUT level in both frames, so the memory is sampled again
 * with the stored level and BUF falls and returns as gating makes it.
@@ -37,7 +36,7 @@ RSEL2 sel2_src sel2 1k
 XMEM sf1out smp1 smp2 sel1 sel2 enrd vbp buf vddh 0 fujev_memory
 
 * core, with the latch input as load on CMP
-XCORE buf out phi1_n enrd vbn vcasp vamp vsat vth sat sat_n load_n az az_n
+XCORE buf out phi1_n enrd vbn vbp vcasn vsat vth sat sat_n load_n az az_n
 + azi_n cmp vddh vdd 0 fujev_core
 CCMP cmp 0 2f
 

@@ -18,8 +18,8 @@
 * supplies and steady lines
 VDDH vddh 0 {vddh}
 VDD vdd 0 {vdd}
-VAMP vamp 0 {vamp_level}
 VTP tp 0 0
+VAB vab 0 {vab_level}
 
 * VSAT is held above every BUF level, so every frame takes S2 and BUF reads
 * S2 while STORE is high. S1 is still read while CLR is high, and its full
@@ -27,7 +27,7 @@ VTP tp 0 0
 VSAT vsat 0 {vddh-0.1}
 
 * column bias
-XCOL enfe enrd vbn vbp vcasp vamp vddh 0 fujev_column
+XCOL vbn vbp vcasn vddh 0 fujev_column
 
 * frame drive
 XDRV tx rst rst_n ovf ovf_n vrst enfe enrd smp1 smp2 phi1_n vth sat sat_n load_n
@@ -56,9 +56,9 @@ IL16 light 0 PULSE(0 {q16/tint} {tstart+16*tframe+tlight} 20n 20n {tint-20n} 1)
 IL17 light 0 PULSE(0 {q17/tint} {tstart+17*tframe+tlight} 20n 20n {tint-20n} 1)
 
 * pixel
-XPIX pd tx rst rst_n ovf ovf_n tp vrst smp1 smp2 enfe enrd phi1_n vsat vth sat
+XPIX pd tx rst rst_n ovf ovf_n tp vrst vab smp1 smp2 enfe enrd phi1_n vsat vth sat
 + sat_n load_n az az_n azi_n stb_up stb_dn stb_sata stb_satb cpy store clr
-+ up dn gain gain_prev vbn vbp vcasp vamp vddh vdd 0 fujev_pixel
++ up dn gain gain_prev vbn vbp vcasn vddh vdd 0 fujev_pixel
 
 * frame constants for the control block
 .csparam frame_length={tframe} frame_start={tstart} point_count=17

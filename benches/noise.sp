@@ -25,12 +25,12 @@ XTB pd tp up dn gain gain_prev vddh vdd 0 fujev_testbed tframe={tframe} t0={t0}
 BKELVIN kelvin 0 V=temper+273.15
 
 * static lines for the small-signal copies
-VAMPS vamps 0 {vamp_level}
 VSATS vsats 0 {vsat_level}
 VTHS vths 0 {vth_rest}
+VABS vabs 0 {vab_level}
 VON on 0 {vddh}
 VLON lon 0 {vdd}
-XCOL on on vbn vbp vcasp vamps vddh 0 fujev_column
+XCOL vbn vbp vcasn vddh 0 fujev_column
 
 * Weakly conducting switches set the DC level of each held node, with a
 * pole below 1 Hz, so no fully-on thick-oxide NMOS sits in a noise path.
@@ -41,7 +41,7 @@ VSFL sflevel 0 1.3 AC 1
 VSMPW smpweak 0 2.1
 
 * SF1 sampling onto the memory capacitor, which stands on SF1OUT as a kit MIM
-XFE1 pd1 0 hold on 0 on 0 on fdlevel vbn sf1n vddh 0 fujev_frontend
+XFE1 pd1 0 hold on 0 on 0 on fdlevel vabs vbn sf1n vddh vdd 0 fujev_frontend
 RPD1 pd1 pdlevel 1e12 noisy=0
 XCM1 sf1n 0 sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 
@@ -50,13 +50,13 @@ XCM1 sf1n 0 sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 * the amplifier at a rail. A noiseless 100 GOhm from X to OUT holds X at V*,
 * with its pole under 20 Hz, well below the 1 kHz start of the integration.
 XMEM2 sflevel smpweak 0 lon 0 on vbp buf2 vddh 0 fujev_memory
-XCORE2 buf2 out2 on on vbn vcasp vamps vsats vths 0 on on 0 on on cmp2 vddh vdd 0
+XCORE2 buf2 out2 on on vbn vbp vcasn vsats vths 0 on on 0 on on cmp2 vddh vdd 0
 + fujev_core
 RHOLD2 xcore2.xsub.x out2 1e11 noisy=0
 
 * amplifier alone, BUF from a quiet source
 VBUF3 buf3 0 2.3 AC 1
-XCORE3 buf3 out3 on on vbn vcasp vamps vsats vths 0 on on 0 on on cmp3 vddh vdd 0
+XCORE3 buf3 out3 on on vbn vbp vcasn vsats vths 0 on on 0 on on cmp3 vddh vdd 0
 + fujev_core
 RHOLD3 xcore3.xsub.x out3 1e11 noisy=0
 

@@ -15,7 +15,6 @@
 * supplies and steady lines
 VDDH vddh 0 {vddh}
 VDD vdd 0 {vdd}
-VAMP vamp 0 {vamp_level}
 VSATS vsat_src 0 {vsat_level}
 RSAT vsat_src vsat 1k
 VTHS vth_src 0 {vth_rest}
@@ -25,7 +24,7 @@ RTH vth_src vth 1k
 VENRD enrd_src 0 {vddh}
 RENRD enrd_src enrd 1k
 VENFE enfe 0 0
-XCOL enfe enrd vbn vbp vcasp vamp vddh 0 fujev_column
+XCOL vbn vbp vcasn vddh 0 fujev_column
 
 * S1 sample held on the memory through SMP1, ramped after the store
 VSF1 sf1_src 0 PWL(0 {sf1_level} {tstrobe} {sf1_level} {tstart} {sf1_level+ramp}
@@ -62,7 +61,7 @@ VLOW low 0 0
 
 * circuit under test
 XMEM sf1out smp1 smp2 sel1 sel2 enrd vbp buf vddh 0 fujev_memory
-XCORE buf out phi1_n enrd vbn vcasp vamp vsat vth sat sat_n load_n az az_n azi_n
+XCORE buf out phi1_n enrd vbn vbp vcasn vsat vth sat sat_n load_n az az_n azi_n
 + cmp vddh vdd 0 fujev_core
 XLAT cmp stb_up low low low low low clr sel1 sel2 up dn gain gain_prev vdd 0
 + fujev_latches

@@ -16,7 +16,7 @@ XTB pd tp up dn gain gain_prev vddh vdd 0 fujev_testbed tframe={tframe} t0={t0}
 .csparam frame_length={tframe} frame_start={t0}
 
 .tran 50n {t0+2*tframe}
-.save v(vddh) v(vdd) i(vddh) i(vdd) v(xtb.vamp) i(v.xtb.vamp) v(xtb.vsatsrc) i(v.xtb.vsat)
+.save v(vddh) v(vdd) i(vddh) i(vdd) v(xtb.vsatsrc) i(v.xtb.vsat)
 + v(xtb.xdrv.txd) i(v.xtb.xdrv.vtxd) v(xtb.xdrv.rs) i(v.xtb.xdrv.vrs)
 + v(xtb.xdrv.rsn) i(v.xtb.xdrv.vrsn) v(xtb.xdrv.ov) i(v.xtb.xdrv.vov)
 + v(xtb.xdrv.ovn) i(v.xtb.xdrv.vovn) v(xtb.xdrv.rl) i(v.xtb.xdrv.vrl)
@@ -41,11 +41,9 @@ let to = frame_start + 2*frame_length
 * supplies, with the column bias and its reference mirror output on VDDH
 let pvddh = -v(vddh) * i(vddh)
 let pvdd = -v(vdd) * i(vdd)
-let pamp = -v(xtb.vamp) * i(v.xtb.vamp)
 let psat = -v(xtb.vsatsrc) * i(v.xtb.vsat)
 meas tran avg_vddh avg pvddh from=$&from to=$&to
 meas tran avg_vdd avg pvdd from=$&from to=$&to
-meas tran avg_amp avg pamp from=$&from to=$&to
 meas tran avg_sat avg psat from=$&from to=$&to
 
 * control lines, the pixel's own share of the row drivers' energy
@@ -55,15 +53,13 @@ foreach line txd rs rsn ov ovn rl ef er s1 s2 vt sa san ld p1 azd azn azi su sd 
 end
 meas tran avg_lines avg plines from=$&from to=$&to
 
-let power_uw = (avg_vddh + avg_vdd + avg_amp + avg_sat + avg_lines) * 1e6
+let power_uw = (avg_vddh + avg_vdd + avg_sat + avg_lines) * 1e6
 let vddh_uw = avg_vddh * 1e6
 let vdd_uw = avg_vdd * 1e6
-let vamp_uw = avg_amp * 1e6
 let lines_uw = (avg_lines + avg_sat) * 1e6
 echo "power_uw = $&power_uw"
 echo "vddh_uw = $&vddh_uw"
 echo "vdd_uw = $&vdd_uw"
-echo "vamp_uw = $&vamp_uw"
 echo "lines_uw = $&lines_uw"
 .endc
 .end

@@ -6,7 +6,6 @@
 * supplies and steady lines
 VDDH vddh 0 {vddh}
 VDD vdd 0 {vdd}
-VAMP vamp 0 {vamp_level}
 VSAT vsat_src 0 {vsat_level}
 RSAT vsat_src vsat 1k
 VTH vth_src 0 {vth_rest}
@@ -16,7 +15,7 @@ RTH vth_src vth 1k
 VENRD enrd_src 0 {vddh}
 RENRD enrd_src enrd 1k
 VENFE enfe 0 0
-XCOL enfe enrd vbn vbp vcasp vamp vddh 0 fujev_column
+XCOL vbn vbp vcasn vddh 0 fujev_column
 
 * memory tracking a steady SF1OUT on S1, so BUF has its own source impedance
 VSF sf_src 0 0.9
@@ -41,7 +40,7 @@ VAZI azi_n 0 0
 * core under test, reset closed for the first pass
 VPHI phi_src 0 0
 RPHI phi_src phi1_n 1k
-XCORE buf out phi1_n enrd vbn vcasp vamp vsat vth sat sat_n load_n az az_n
+XCORE buf out phi1_n enrd vbn vbp vcasn vsat vth sat sat_n load_n az az_n
 + azi_n cmp vddh vdd 0 fujev_core
 CCMP cmp 0 2f
 
@@ -59,7 +58,7 @@ IINJ 0 xcore.xsub.cas dc 0 ac 1
 * goes straight into VCREP, so the cascode takes no part. It has its own BUF
 * line, because its C1 would otherwise couple the test signal into the core.
 VBREP buf_rep 0 1.9
-XREP buf_rep out_rep vddh enrd vbn vcasp vamp vddh 0 fujev_subtractor
+XREP buf_rep out_rep vddh enrd vbp vcasn vddh 0 fujev_subtractor
 VXREP xrep.x 0 dc 1.7 ac 1
 VCREP xrep.cas 0 dc 2.4
 VOREP out_rep 0 dc 1.7

@@ -1,5 +1,5 @@
 * Fujev front end
-.subckt fujev_frontend PD TX RST RST_N OVF OVF_N TP ENFE VRST VBN SF1OUT VDDH VSS
+.subckt fujev_frontend PD TX RST RST_N OVF OVF_N TP ENFE VRST VAB VBN SF1OUT VDDH VDD VSS
 
 * transfer gate
 * long channel lowers the PD transfer level

@@ -11,9 +11,8 @@ CB B 0 0.25p
 .ends fujev_column_wire
 
 * Column reference current
-* PMOS mirror output, so IREF stops when the column bias opens its switch.
-* The master diode runs from its own supply line, which a chip shares over
-* every column, so a bench that measures power leaves it out.
+* PMOS mirror output. The master diode runs from its own supply line, which
+* a chip shares over every column, so a bench that measures power leaves it out.
 .subckt fujev_reference IREF VREFSUP VDDH iref=0.3u
 IMAST mg 0 {iref}
 XMM mg mg VREFSUP VREFSUP sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -21,13 +20,13 @@ XMS IREF mg VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.
 .ends fujev_reference
 
 * Reference, bias and wires
-.subckt fujev_column ENFE ENRD VBN VBP VCASP VAMP VDDH VSS
+.subckt fujev_column VBN VBP VCASN VDDH VSS
 * The reference master's supply follows VDDH, as it would on the chip, but
 * through its own source, so a power measurement leaves it out.
 EREF vrefsup VSS VDDH VSS 1
-XREF iref vrefsup VDDH fujev_reference iref={iref}
-XBIAS iref ENFE ENRD vbnc vbpc vcaspc VAMP VDDH VSS fujev_bias
+XREF vbnc vrefsup VDDH fujev_reference iref={iref}
+XBIAS vbnc vbpc vcasnc VDDH VSS fujev_bias
 XWN vbnc VBN fujev_column_wire
 XWP vbpc VBP fujev_column_wire
-XWC vcaspc VCASP fujev_column_wire
+XWC vcasnc VCASN fujev_column_wire
 .ends fujev_column

@@ -5,7 +5,9 @@
 * in a 1 ms frame
 .param vtxl=1.5 vtxh=2.7
 * steady analog lines
-.param vamp_level=2.8 vsat_level=2.1
+.param vsat_level=2.1
+* anti-blooming clamp gate on FD
+.param vab_level=0
 * threshold line: rest, event step, gain hysteresis step
 * CREF carries about 3.2 fF more on REF, so 12.4 mV on VTH moves REF 12 mV
 .param vth_rest=1.0 dvth=0.0124 dhys=0.0206

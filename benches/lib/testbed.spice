@@ -11,12 +11,12 @@
 + tframe=1m t0=2u transfer=1
 
 * steady lines
-VAMP vamp VSS {vamp_level}
 VSAT vsatsrc VSS {vsat_level}
 RSAT vsatsrc vsat 1k
+VAB vab VSS {vab_level}
 
 * column bias
-XCOL ENFE ENRD vbn vbp vcasp vamp VDDH VSS fujev_column
+XCOL vbn vbp vcasn VDDH VSS fujev_column
 
 * frame drive
 XDRV tx rst rst_n ovf ovf_n vrst ENFE ENRD smp1 smp2 phi1_n vth sat sat_n load_n
@@ -24,9 +24,9 @@ XDRV tx rst rst_n ovf ovf_n vrst ENFE ENRD smp1 smp2 phi1_n vth sat sat_n load_n
 + tframe={tframe} t0={t0} transfer={transfer}
 
 * pixel
-XPIX PD tx rst rst_n ovf ovf_n TP vrst smp1 smp2 ENFE ENRD phi1_n vsat vth sat
+XPIX PD tx rst rst_n ovf ovf_n TP vrst vab smp1 smp2 ENFE ENRD phi1_n vsat vth sat
 + sat_n load_n az az_n azi_n stb_up stb_dn stb_sata stb_satb cpy store clr
-+ UP DN GAIN GAIN_PREV vbn vbp vcasp vamp VDDH VDD VSS fujev_pixel
++ UP DN GAIN GAIN_PREV vbn vbp vcasn VDDH VDD VSS fujev_pixel
 
 * column read lines
 CUP UP VSS 20f
