@@ -1,13 +1,22 @@
 # Fujev pixel
 
 SIGNOFF ?= signoff
+PDK_ROOT ?= /opt/pdk
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SCENE_LOG := build/signoff/fujev.sim.scene/spec/scene/tt/run.log
 
-.PHONY: sim test check-scripts signoff offset-stats pending clean
+# Rows of the column that the pixel is built for
+ROWS := 120
+PIXEL_CELLS := cells/fujev_frontend.spice cells/fujev_memory.spice \
+  cells/fujev_subtractor.spice cells/fujev_comparator.spice \
+  cells/fujev_core.spice cells/fujev_latches.spice cells/fujev_pixel.spice
+
+.PHONY: sim test check-scripts signoff offset-stats pending clean column-load crossings mc
+CROSSING_CORNERS := ss_cold_high,ff_hot_low,ss_hot_low,ff_rc_high,ss_rc_low
+CROSSING_BENCHES := fd_gain sub_loop cmp_loop drift settling test_mode fullscale
 
 # Run the long scene at the typical corner and list each frame's event
-sim:
+sim: column-load
 	$(SIGNOFF) sim signoff/fujev.toml scene --corner tt
 	tclsh scripts/decode.tcl $(SCENE_LOG)
 
@@ -17,7 +26,7 @@ test: check-scripts signoff offset-stats
 check-scripts:
 	tclsh tests/all.tcl
 
-signoff: pending
+signoff: pending column-load layout
 	@status=0; for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  $(SIGNOFF) run $$config || status=1; \
@@ -26,6 +35,40 @@ signoff: pending
 # Print the mean of the offset samples, which the sign-off judges by sigma
 offset-stats:
 	tclsh scripts/sample_stats.tcl vos_mv build/signoff/fujev/spec/offset/tt_sample_*/run.log
+
+# Build the column's other pixels as one load copy for the pixel testbed
+column-load: build/column_load.spice
+
+build/column_load.spice: scripts/column_load.tcl $(PIXEL_CELLS)
+	tclsh scripts/column_load.tcl $(ROWS) $@ $(PIXEL_CELLS)
+
+# Run each block's shortest bench once at the crossings of the ranges
+crossings: column-load
+	-$(SIGNOFF) sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --out build/crossings
+	tclsh scripts/corner_table.tcl build/crossings/spec/values.csv doc/crossings.md \
+	  "Crossings of the ranges" \
+	  "signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS)"
+	printf '\n## Rows against their limits, worst over the crossings\n\n' >> doc/crossings.md
+	cat build/crossings/spec/table.md >> doc/crossings.md
+
+# Run test mode and the short frame sequence over ten mismatch seeds at tt
+mc: column-load
+	-$(SIGNOFF) sim benches/mismatch.toml test_mode frames --corner tt --samples 10 --out build/mismatch
+	tclsh scripts/corner_table.tcl build/mismatch/spec/values.csv doc/mismatch.md \
+	  "Whole-pixel mismatch" \
+	  "signoff sim benches/mismatch.toml test_mode frames --corner tt --samples 10"
+	printf '\n## Rows against their limits\n\n' >> doc/mismatch.md
+	cat build/mismatch/spec/table.md >> doc/mismatch.md
+
+# Draw the core in Magic and write build/layout/fujev_core.gds
+# Magic exits with 0 even when the script fails, so the GDS is checked.
+.PHONY: layout
+layout:
+	mkdir -p build/layout
+	rm -f build/layout/fujev_core.gds
+	cd build/layout && magic -dnull -noconsole \
+	  -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc ../../layout/fujev_core.tcl < /dev/null
+	test -s build/layout/fujev_core.gds
 
 pending:
 	@echo "== signoff/pending"
@@ -36,7 +79,7 @@ clean:
 
 # Run the full-scale and scene benches at tt and draw the datasheet plots
 .PHONY: plots
-plots:
+plots: column-load
 	$(SIGNOFF) sim signoff/fujev.toml fullscale --corner tt
 	$(SIGNOFF) sim signoff/fujev.toml scene --corner tt
 	tclsh scripts/plots.tcl

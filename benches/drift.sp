@@ -80,7 +80,27 @@ meas tran out_decide find v(out) at=$&tdecide
 meas tran x_low min v(xcore.xsub.x) from=$&toff to=$&ton
 meas tran x_high max v(xcore.xsub.x) from=$&toff to=$&ton
 
+* what the decision sees: OUT - REF at STB_UP against the same difference
+* after the store. REF is read just before VTH steps, 0.85 us ahead of the
+* strobe, so the threshold step is left out.
+let tstrobe = 2e-6 + 2.04e-3 + 20.8e-6
+let tbefore = 2e-6 + 2.04e-3 + 19.95e-6
+let out_strobe = 0
+let ref_strobe = 0
+let ref_before = 0
+let buf_strobe = 0
+meas tran out_strobe find v(out) at=$&tstrobe
+meas tran ref_strobe find v(xcore.xcmp.ref) at=$&tstrobe
+meas tran ref_before find v(xcore.xcmp.ref) at=$&tbefore
+meas tran buf_strobe find v(buf) at=$&tstrobe
+
+let found = 0
 if out_store > 0 & out_wake > 0 & ref_store > 0 & ref_wake > 0 & buf_store > 0 & buf_wake > 0
+  if out_strobe > 0 & ref_strobe > 0 & ref_before > 0 & buf_strobe > 0 & x_low < 10 & x_high > -10
+    let found = 1
+  end
+end
+if found = 1
   let change = (out_wake - out_store) + (buf_wake - buf_store)
   let drift = abs(change) * 1e3
   let ref_drift = abs(ref_wake - ref_store) * 1e3
@@ -89,11 +109,16 @@ if out_store > 0 & out_wake > 0 & ref_store > 0 & ref_wake > 0 & buf_store > 0 &
   let ileak = abs(ileak_signed)
   let ileak_ref = 103e-15 * abs(ref_wake - ref_store) / 1e-3 * 1e15
   let unsettled = (out_decide - out_wake) * 1e3
+  let vth_step = (ref_strobe - ref_before) * 1e3
+  let decision_change = (out_strobe - ref_before) - (out_store - ref_store) + (buf_strobe - buf_store)
+  let decision_drift = abs(decision_change) * 1e3
+  echo "drift: REF stepped $&vth_step mV with VTH at the strobe"
   echo "drift: OUT at the first strobe is $&unsettled mV from its settled level"
   echo "drift: x between $&x_low and $&x_high V while gated"
   echo "drift: BUF changed by $&buf_change mV, leakage into x $&ileak_signed fA"
   echo "drift_mv = $&drift"
   echo "ref_drift_mv = $&ref_drift"
+  echo "decision_drift_mv = $&decision_drift"
   echo "ileak_x_fa = $&ileak"
   echo "ileak_ref_fa = $&ileak_ref"
 else

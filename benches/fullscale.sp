@@ -6,14 +6,15 @@
 .include cells/fujev_core.spice
 .include cells/fujev_pixel.spice
 
-* Each frame is 40 us long and integrates for 27.8 us instead of about 1 ms,
-* so the photocurrent is scaled up to give the same charge. The light is off
-* outside integration, so the charge is exactly the light current's integral.
-* The last frame is dark again, to show any lag after the brightest one.
-.param tframe=40u tstart=2u tlight=12u tint=27.8u
-.param q1=0 q2=1.5f q3=3f q4=4.5f q5=6f q6=8f q7=11f q8=16f
-.param q9=30f q10=60f q11=90f q12=115f q13=135f q14=155f q15=175f q16=200f
-.param q17=0
+* Real 1 ms frames, so the photodiode's dark current is integrated in full.
+* The light is on only inside integration, so each point's charge is exactly
+* the light current's integral and the dark charge comes on top of it. The
+* last frame is dark again, to show any lag after the brightest one.
+.param tframe=1m tstart=2u tlight=12u tint=986u
+.param q1=0 q2=1f q3=2f q4=3f q5=4f q6=5f q7=6f q8=7f q9=8f q10=9f q11=10f
+.param q12=11f q13=12f q14=14f q15=16f q16=30f q17=60f q18=90f q19=115f
+.param q20=135f q21=155f q22=175f q23=200f q24=0
+.param npoint=24
 
 * supplies and steady lines
 VDDH vddh 0 {vddh}
@@ -22,9 +23,10 @@ VTP tp 0 0
 VAB vab 0 {vab_level}
 
 * VSAT is held above every BUF level, so every frame takes S2 and BUF reads
-* S2 while STORE is high. S1 is still read while CLR is high, and its full
-* scale is taken against vsat_level.
-VSAT vsat 0 {vddh-0.1}
+* S2 while STORE is high. S1 is still read while CLR is high. The last frame
+* loads REF from vsat_level instead, which gives S1's window to the loaded REF.
+.param tlast={tstart+(npoint+1)*tframe}
+VSAT vsat 0 PWL(0 {vddh-0.1} {tlast} {vddh-0.1} {tlast+20n} {vsat_level})
 
 * column bias
 XCOL vbn vbp vcasn vddh 0 fujev_column
@@ -54,6 +56,13 @@ IL14 light 0 PULSE(0 {q14/tint} {tstart+14*tframe+tlight} 20n 20n {tint-20n} 1)
 IL15 light 0 PULSE(0 {q15/tint} {tstart+15*tframe+tlight} 20n 20n {tint-20n} 1)
 IL16 light 0 PULSE(0 {q16/tint} {tstart+16*tframe+tlight} 20n 20n {tint-20n} 1)
 IL17 light 0 PULSE(0 {q17/tint} {tstart+17*tframe+tlight} 20n 20n {tint-20n} 1)
+IL18 light 0 PULSE(0 {q18/tint} {tstart+18*tframe+tlight} 20n 20n {tint-20n} 1)
+IL19 light 0 PULSE(0 {q19/tint} {tstart+19*tframe+tlight} 20n 20n {tint-20n} 1)
+IL20 light 0 PULSE(0 {q20/tint} {tstart+20*tframe+tlight} 20n 20n {tint-20n} 1)
+IL21 light 0 PULSE(0 {q21/tint} {tstart+21*tframe+tlight} 20n 20n {tint-20n} 1)
+IL22 light 0 PULSE(0 {q22/tint} {tstart+22*tframe+tlight} 20n 20n {tint-20n} 1)
+IL23 light 0 PULSE(0 {q23/tint} {tstart+23*tframe+tlight} 20n 20n {tint-20n} 1)
+IL24 light 0 PULSE(0 {q24/tint} {tstart+24*tframe+tlight} 20n 20n {tint-20n} 1)
 
 * pixel
 XPIX pd tx rst rst_n ovf ovf_n tp vrst vab smp1 smp2 enfe enrd phi1_n vsat vth sat
@@ -61,15 +70,19 @@ XPIX pd tx rst rst_n ovf ovf_n tp vrst vab smp1 smp2 enfe enrd phi1_n vsat vth s
 + up dn gain gain_prev vbn vbp vcasn vddh vdd 0 fujev_pixel
 
 * frame constants for the control block
-.csparam frame_length={tframe} frame_start={tstart} point_count=17
+.csparam frame_length={tframe} frame_start={tstart} point_count={npoint}
 .csparam vsat_nominal={vsat_level}
 
-.tran 10n {tstart+18*tframe+36u}
+* The step is capped at 0.2 us, which reads BUF within 0.5 mV of a 0.05 us
+* cap at ff_hot. A 1 us cap ran only 10% faster and left BUF 10 mV off.
+.tran 10n {tlast+36u} 0 0.2u
 .save v(xpix.buf) v(xpix.sel2) i(vlight) v(xpix.xfe.fd) v(vdd)
++ v(xpix.xcore.xcmp_ref)
 
 .control
 run
 let nq = point_count
+let last = nq - 1
 let charge = vector(nq)
 let s1 = vector(nq)
 let s2 = vector(nq)
@@ -98,7 +111,7 @@ while j < nq
     echo "point $&j: a measure failed"
     let failed = 1
   end
-  if sel < v(vdd)[0] / 2
+  if sel < v(vdd)[0] / 2 and j < last
     echo "point $&j: S2 was not selected at the S2 read"
     let failed = 1
   end
@@ -108,7 +121,15 @@ while j < nq
   let fd[j] = vfd
   let j = j + 1
 end
-let last = nq - 1
+
+* read REF after it is loaded from vsat_level in the last frame
+let tref = frame_start + (nq + 1) * frame_length + 25.9u
+let vref = -1
+meas tran vref find v(xpix.xcore.xcmp_ref) at=$&tref
+if vref < 0
+  echo "the loaded REF could not be read"
+  let failed = 1
+end
 
 * report each point
 let j = 0
@@ -116,9 +137,14 @@ while j < nq
   let qf = charge[j] * 1e15
   let v1 = s1[j]
   let v2 = s2[j]
-  echo "point $&j: $&qf fC, S1 $&v1 V, S2 $&v2 V"
+  if j < last
+    echo "point $&j: $&qf fC, S1 $&v1 V, S2 $&v2 V"
+  else
+    echo "point $&j: $&qf fC, S1 $&v1 V, S2 not read"
+  end
   let j = j + 1
 end
+echo "loaded REF $&vref V"
 
 * fit S2's straight line by least squares up to 60 fC
 let n = 0
@@ -156,12 +182,30 @@ while j < last
   let j = j + 1
 end
 
-* find S1's full scale, the charge that brings S1 down to VSAT
+* find S1's linear limit, the last charge up to which S1's slope between
+* neighbouring points stays within 10% of its slope in darkness, where
+* the photodiode's full well or FD's window has not yet bent it
+let slope1 = (s1[0] - s1[1]) / (charge[1] - charge[0])
+let s1linear = -1
+let j = 2
+while j < last
+  let local = (s1[j-1] - s1[j]) / (charge[j] - charge[j-1])
+  if local < 0.9 * slope1 and s1linear < 0
+    let s1linear = charge[j-1]
+  end
+  let j = j + 1
+end
+
+* find the charges that bring S1 down to VSAT and to the loaded REF
 let s1full = -1
+let s1window = -1
 let j = 1
 while j < last
   if s1[j] < vsat_nominal and s1[j-1] >= vsat_nominal and s1full < 0
     let s1full = charge[j-1] + (charge[j] - charge[j-1]) * (s1[j-1] - vsat_nominal) / (s1[j-1] - s1[j])
+  end
+  if s1[j] < vref and s1[j-1] >= vref and s1window < 0
+    let s1window = charge[j-1] + (charge[j] - charge[j-1]) * (s1[j-1] - vref) / (s1[j-1] - s1[j])
   end
   let j = j + 1
 end
@@ -189,15 +233,25 @@ if s2full < 0
   echo "S2 stayed within 2% of its line over the whole sweep"
   let failed = 1
 end
-if s1full < 0
-  echo "S1 never crossed VSAT"
+if s1full < 0 or s1window < 0
+  echo "S1 never crossed VSAT or the loaded REF"
+  let failed = 1
+end
+if s1linear < 0
+  echo "S1 kept its slope over the whole sweep"
+  let failed = 1
+end
+if s1linear <= s1window
+  echo "S1 bends before it reaches the loaded REF"
   let failed = 1
 end
 if failed = 0
   let ratio = s2full / s1full
   let s1fc = s1full * 1e15
   let s2fc = s2full * 1e15
-  let s1gain = (s1[0] - s1[2]) / (charge[2] - charge[0]) * 1e-15 * 1000
+  let windowfc = s1window * 1e15
+  let linearfc = s1linear * 1e15
+  let s1gain = slope1 * 1e-15 * 1000
   let s2gain = -slope * 1e-15 * 1000
   let dark1 = s1[0]
   let dark2 = s2[0]
@@ -206,6 +260,8 @@ if failed = 0
   echo "ratio = $&ratio"
   echo "s1_fc = $&s1fc"
   echo "s2_fc = $&s2fc"
+  echo "s1_window_fc = $&windowfc"
+  echo "s1_linear_fc = $&linearfc"
   echo "s2_linearity_pct = $&linearity"
   echo "s1_gain_mv_per_fc = $&s1gain"
   echo "s2_gain_mv_per_fc = $&s2gain"

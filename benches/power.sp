@@ -13,10 +13,11 @@ VTP tp 0 0
 
 XTB pd tp up dn gain gain_prev vddh vdd 0 fujev_testbed tframe={tframe} t0={t0}
 
-.csparam frame_length={tframe} frame_start={t0}
+.csparam frame_length={tframe} frame_start={t0} rows={column_rows}
 
 .tran 50n {t0+2*tframe}
-.save v(vddh) v(vdd) i(vddh) i(vdd) v(xtb.vsatsrc) i(v.xtb.vsat)
+.save v(vddh) v(vdd) i(vddh) i(vdd) i(v.xtb.vcolumn) v(xtb.vsatsrc) i(v.xtb.vsat)
++ v(xtb.vab) i(v.xtb.vab)
 + v(xtb.xdrv.txd) i(v.xtb.xdrv.vtxd) v(xtb.xdrv.rs) i(v.xtb.xdrv.vrs)
 + v(xtb.xdrv.rsn) i(v.xtb.xdrv.vrsn) v(xtb.xdrv.ov) i(v.xtb.xdrv.vov)
 + v(xtb.xdrv.ovn) i(v.xtb.xdrv.vovn) v(xtb.xdrv.rl) i(v.xtb.xdrv.vrl)
@@ -37,29 +38,45 @@ run
 * average over the second frame, after a settled one
 let from = frame_start + frame_length
 let to = frame_start + 2*frame_length
+let n = rows
 
-* supplies, with the column bias and its reference mirror output on VDDH
+* the pixel's own supplies
+* The column's other pixels run from copies of the supplies, so VDDH and VDD
+* carry this pixel and the column bias alone. The bias draws through its own
+* ammeter and is taken off.
 let pvddh = -v(vddh) * i(vddh)
 let pvdd = -v(vdd) * i(vdd)
-let psat = -v(xtb.vsatsrc) * i(v.xtb.vsat)
+let pcolumn = -v(vddh) * i(v.xtb.vcolumn)
 meas tran avg_vddh avg pvddh from=$&from to=$&to
 meas tran avg_vdd avg pvdd from=$&from to=$&to
-meas tran avg_sat avg psat from=$&from to=$&to
 
-* control lines, the pixel's own share of the row drivers' energy
+* the column's shared parts: bias, steady lines and control lines
+let psat = -v(xtb.vsatsrc) * i(v.xtb.vsat)
+let pab = -v(xtb.vab) * i(v.xtb.vab)
+meas tran avg_column avg pcolumn from=$&from to=$&to
+meas tran avg_sat avg psat from=$&from to=$&to
+meas tran avg_ab avg pab from=$&from to=$&to
 let plines = 0 * time
 foreach line txd rs rsn ov ovn rl ef er s1 s2 vt sa san ld p1 azd azn azi su sd cp cl sta stb st
   let plines = plines - v(xtb.xdrv.$line) * i(v.xtb.xdrv.v$line)
 end
 meas tran avg_lines avg plines from=$&from to=$&to
 
-let power_uw = (avg_vddh + avg_vdd + avg_sat + avg_lines) * 1e6
-let vddh_uw = avg_vddh * 1e6
+* per pixel: its own supplies and one N-th of the column's shared parts
+let pixel_uw = (avg_vddh - avg_column + avg_vdd) * 1e6
+let bias_uw = avg_column * 1e6
+let lines_uw = (avg_lines + avg_sat + avg_ab) * 1e6
+let share_uw = (bias_uw + lines_uw) / n
+let power_uw = pixel_uw + share_uw
+let vddh_uw = (avg_vddh - avg_column) * 1e6
 let vdd_uw = avg_vdd * 1e6
-let lines_uw = (avg_lines + avg_sat) * 1e6
+echo "power: $&n rows share the column bias ($&bias_uw uW) and the lines ($&lines_uw uW)"
 echo "power_uw = $&power_uw"
+echo "pixel_uw = $&pixel_uw"
+echo "column_share_uw = $&share_uw"
 echo "vddh_uw = $&vddh_uw"
 echo "vdd_uw = $&vdd_uw"
-echo "lines_uw = $&lines_uw"
+echo "column_bias_uw = $&bias_uw"
+echo "column_lines_uw = $&lines_uw"
 .endc
 .end

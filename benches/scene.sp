@@ -9,17 +9,17 @@
 VDDH vddh 0 {vddh}
 VDD vdd 0 {vdd}
 
-* light, one level per integration in pA (S1 reaches VSAT near 50 pA)
-* made by scripts/pwl.tcl IPHOT pd 0 2e-6 100e-6 9.5e-6 1e-12 0 0 20 20 10 200 200 500 300 40 37 45 42 55 48.8 51.4 48.8 51.4
+* light, one level per integration in pA (S1 reaches VSAT near 78 pA)
+* made by scripts/pwl.tcl IPHOT pd 0 2e-6 100e-6 9.5e-6 1e-12 0 0 20 20 10 200 200 500 300 68 65 73 70 83 76.9 79.5 76.9 79.5
 IPHOT pd 0 PWL(0 0.0 0.0001115 0 0.00011151 0 0.0002115 0 0.00021151 2e-11 
 + 0.0003115 2e-11 0.00031151 2e-11 0.0004115 2e-11 0.00041151 1e-11 
 + 0.0005115 1e-11 0.00051151 2e-10 0.0006115 2e-10 0.00061151 2e-10 
 + 0.0007115 2e-10 0.00071151 5e-10 0.0008115 5e-10 0.00081151 3e-10 
-+ 0.0009115 3e-10 0.00091151 4e-11 0.0010115 4e-11 0.00101151 3.7e-11 
-+ 0.0011115 3.7e-11 0.00111151 4.5e-11 0.0012115 4.5e-11 0.00121151 4.2e-11 
-+ 0.0013115 4.2e-11 0.00131151 5.5e-11 0.0014115 5.5e-11 0.00141151 4.88e-11 
-+ 0.0015115 4.88e-11 0.00151151 5.14e-11 0.0016115 5.14e-11 
-+ 0.00161151 4.88e-11 0.0017115 4.88e-11 0.00171151 5.14e-11)
++ 0.0009115 3e-10 0.00091151 6.8e-11 0.0010115 6.8e-11 0.00101151 6.5e-11 
++ 0.0011115 6.5e-11 0.00111151 7.3e-11 0.0012115 7.3e-11 0.00121151 7e-11 
++ 0.0013115 7e-11 0.00131151 8.3e-11 0.0014115 8.3e-11 0.00141151 7.69e-11 
++ 0.0015115 7.69e-11 0.00151151 7.95e-11 0.0016115 7.95e-11 
++ 0.00161151 7.69e-11 0.0017115 7.69e-11 0.00171151 7.95e-11)
 XPD pd 0 fujev_photodiode iph=0
 VTP tp 0 0
 
@@ -30,7 +30,7 @@ XTB pd tp up dn gain gain_prev vddh vdd 0 fujev_testbed tframe={tframe} t0={t0}
 
 .tran 20n {t0+nframes*tframe}
 .save v(up) v(dn) v(gain) v(gain_prev) v(vdd) v(xtb.xpix.buf)
-+ v(xtb.xpix.out) v(xtb.xpix.xcore.xcmp.ref)
++ v(xtb.xpix.out) v(xtb.xpix.xcore.xcmp_ref)
 
 .control
 run

@@ -2,6 +2,8 @@
 .include benches/lib/levels.spice
 .include benches/lib/column.spice
 .include cells/fujev_core.spice
+* the replica below is the schematic subtractor, also when the core is drawn
+.include cells/fujev_subtractor.spice
 
 * supplies and steady lines
 VDDH vddh 0 {vddh}
@@ -58,7 +60,7 @@ IINJ 0 xcore.xsub.cas dc 0 ac 1
 * goes straight into VCREP, so the cascode takes no part. It has its own BUF
 * line, because its C1 would otherwise couple the test signal into the core.
 VBREP buf_rep 0 1.9
-XREP buf_rep out_rep vddh enrd vbp vcasn vddh 0 fujev_subtractor
+XREP buf_rep out_rep vddh enrd vbp vcasn vddh vdd 0 fujev_subtractor
 VXREP xrep.x 0 dc 1.7 ac 1
 VCREP xrep.cas 0 dc 2.4
 VOREP out_rep 0 dc 1.7

@@ -25,7 +25,7 @@ XTB pd tp up dn gain gain_prev vddh vdd 0 fujev_testbed tframe={tframe} t0={t0}
 
 .tran 20n {t0+nframes*tframe}
 .save v(up) v(dn) v(gain) v(gain_prev) v(vdd) v(xtb.xpix.buf) v(xtb.xpix.out)
-+ v(xtb.xpix.xcore.xcmp.ref) v(xtb.enrd) v(xtb.stb_dn)
++ v(xtb.xpix.xcore.xcmp_ref) v(xtb.enrd) v(xtb.stb_dn)
 
 .control
 run

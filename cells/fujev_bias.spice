@@ -3,19 +3,23 @@
 
 * The masters run all the time and are shared by the column's pixels, which
 * gate their own currents, so the bias lines hold their levels between frames.
+* VBN and VBP run at four times a pixel's current in four copies of its
+* device, which gives the same levels with four times the pull-back after
+* the charge that a whole column's wake-up moves. V* follows VBP about one
+* for one, so VBP must be back within 0.25 mV by the first strobe.
 
-* sink master, fed with the reference current on VBN
-* same size as every pixel sink for a 1:1 mirror
-XMN0 VBN VBN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* sink master, fed with 1.2 uA on VBN
+* four copies of the pixel sink
+XMN0 VBN VBN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * source master
-* copy of the sink master
-XMN1 VBP VBN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* same size as the pixel sources for a 1:1 mirror
-XMP1 VBP VBP VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* four copies of the sink master
+XMN1 VBP VBN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* four copies of the memory buffer's source
+XMP1 VBP VBP VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * cascode gate, two diodes above VSS
-* copy of the source master
+* one copy of the memory buffer's source, 0.3 uA
 XMP2 VCASN VBP VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * replica of the amplifier's source diode
 XMD1 dio dio VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -29,15 +29,22 @@ XENN enrd_n ENRD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.
 * minimum size logic
 XENP enrd_n ENRD VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* tail gate pass and pull-off
-* minimum, switches a gate only
-XTGP tailg ENRD VBN VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* minimum, switches a gate only
-XTGO tailg enrd_n VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* tail enable on the logic supply
+* minimum thick oxide, input swings to VDDH
+XTEN tail_en enrd_n VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* minimum thick oxide, input swings to VDDH
+XTEP tail_en enrd_n VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * OTA
-* column master size for 0.3 uA
-XTAIL tail tailg VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* The tail is gated by a thin-oxide switch in its source, with VBN left on
+* its gate, because a fully-on nfet_g5v0d10v5 reads as negative noise in
+* .noise. The source rises to about 0.55 V while gated, so the tail is kept
+* small to limit the charge it takes from VBN at each wake-up (0.8 fC,
+* against 3 fC at the master's size).
+* a fifth of the master's area, 0.31 to 0.41 uA
+XTAIL tail VBN foot VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* a few mV at 0.3 uA, long for low leakage while off
+XTSW foot tail_en VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * small, offset is stored anyway
 XINP mir inp tail VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=1 ad=0.15 as=0.15 pd=1.58 ps=1.58
 * small Cgd from the output onto REF
@@ -50,12 +57,13 @@ XLDO oota mir VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=
 * auto-zero switch, dummies on the REF side
 * twice minimum so the dummies are half
 XAZN oota AZ ref VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
-* twice minimum so the dummies are half
-XAZP oota AZ_N ref VDDH sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
+* twice minimum width so the dummies are half, l=1 because the gated OTA
+* output rises to VDDH and at l=0.5 the switch leaked 0.5 pA onto REF at ff_hot
+XAZP oota AZ_N ref VDDH sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
 * half the switch, takes its channel charge
 XDMN ref AZ_N ref VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * half the switch, takes its channel charge
-XDMP ref AZ ref VDDH sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XDMP ref AZ ref VDDH sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * Before the first auto-zero after power-up the inverter input floats, so
 * CMP means nothing until then and the first frame is discarded.

@@ -30,21 +30,41 @@ XCFD fd VSS sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8
 * FD is mostly MIM, so its test step would not track FD's gain.
 XCT TP fd sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 
+* anti-blooming clamp
+* Its drain is on the reset line, so it draws nothing while the reset line
+* flushes FD at VFLUSH.
+* l=1 keeps the reset line from moving the clamp level
+XAB VRST VAB fd VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
 * source follower
 * short channel for a low Vgs
 XSF1 VDDH fd SF1OUT VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* sink, gated at its gate
+* sink, gated in its own current
+* VBN stays on the sink's gate, so a wake-up moves about 3 fC on the
+* column's line, a tenth of a gate pulled from VSS. The switch is thin oxide
+* because a fully-on thick-oxide NMOS reads as negative noise in .noise, and
+* its drain never rises above VBN.
 * same size as the column master
-XSINK SF1OUT sink_gate VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* minimum size, gate line only
-XGATE sink_gate ENFE VBN VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* minimum size, gate line only
-XOFF sink_gate enfe_n VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XSINK SF1OUT VBN sink_source VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* drops under 1 mV at 0.3 uA
+XSW sink_source enable VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* cancel the sink's wake charge
+* The dummy's channel empties as ENFE rises while the sink's fills, so VBN
+* sees under 0.2 fC a pixel at wake-up, at every corner.
+* sized against the sink's charge over the three corners
+XDUMMY ENFE VBN ENFE VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* enable on the logic supply
+* thick oxide, its input swings to VDDH
+XLSN enfe_n ENFE VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* thick oxide, its input swings to VDDH
+XLSP enfe_n ENFE VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * minimum size logic
-XINVN enfe_n ENFE VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XENN enable enfe_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * minimum size logic
-XINVP enfe_n ENFE VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XENP enable enfe_n VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * Park SF1OUT at VDDH while the follower is gated, which also keeps SF1 off.
 * A floating SF1OUT creeps up to a level that depends on the last frame, and

@@ -10,11 +10,12 @@ XCORE buf out PHI1_N ENRD VBN VBP VCASN VSAT VTH SAT SAT_N LOAD_N AZ AZ_N AZI_N
 XLAT cmp STB_UP STB_DN STB_SATA STB_SATB CPY STORE CLR sel1 sel2 UP DN GAIN
 + GAIN_PREV VDD VSS fujev_latches
 
-* estimated wire loads, 10 um pixel pitch at about 0.1 fF/um plus crossings
-CWSF1 sf1out VSS 1.5f
-CWBUF buf VSS 2f
-CWOUT out VSS 1.5f
-CWCMP cmp VSS 1f
-CWSEL1 sel1 VSS 1f
-CWSEL2 sel2 VSS 1f
+* estimated wire loads at a 75 um pitch
+* about 0.12 fF/um of metal plus crossings and vias. OUT runs inside the
+* drawn core, whose extraction carries its wiring.
+CWSF1 sf1out VSS 4f
+CWBUF buf VSS 7f
+CWCMP cmp VSS 5f
+CWSEL1 sel1 VSS 5f
+CWSEL2 sel2 VSS 5f
 .ends fujev_pixel

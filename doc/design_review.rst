@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by readers who had no part in it. They worked concrete cases through it by hand and reported only faults that they could show. A second reading of the plan added cases S1 and S2. The table gives each finding, its severity, the fix that the design carries and the bench that covers it. Results are from the schematic at the corners that the bench runs, in the run named in the README's results table.
+The plan was reviewed before any design work by readers who had no part in it, and the first cut again afterwards. They worked concrete cases through it by hand and reported only faults that they could show. A second reading of the plan added cases S1 and S2. The table gives each finding, its severity, the fix that the design carries and the bench that covers it. Results are from the schematic at the corners that the bench runs, in the run named in the README's results table.
 
 .. list-table::
    :header-rows: 1
@@ -106,12 +106,12 @@ The departures of the first cut from the plan, listed in the design notes, were 
      - V* follows VAMP one for one, and the charge on X turns a VAMP change between a store and the next decision into 2.0 to 2.2 times that change at OUT. A 6 mV change of VAMP gives an event in every pixel, so the case S1 moves from VDDH to VAMP.
      - Breaks function unless VAMP is held
      - VAMP must not change by more than 0.5 mV between a store and the next decision, and never exceed VDDH by more than 0.3 V. The datasheet states both. The source of VAMP (a regulator on VDDH with 0.17 V of headroom at ss_cold) and a bench that steps VAMP by the allowed change are not built. A reset level referred to VSS (NMOS-input amplifier, PMOS-input comparator) would remove the need.
-     - Open, listed as vamp_source in the pending list
+     - Closed by the change for R19 below: the amplifier's reset level is referred to VSS and VAMP is gone
    * - D2
      - The VCASP master diode had its source on VAMP in a VDDH well, a p+ junction from VAMP to VDDH in every column that forward-biases when VAMP leads VDDH at power-up.
      - Breaks power-up, latch-up risk
      - The diode and its pull-up sit in their own well on VAMP, resized to w=0.42 l=10 for 1.5 to 1.7 V below VAMP. The datasheet gives the power-up order.
-     - fd_gain and sub_loop rerun at every corner after the change: gain 0.998, phase margin 126 to 127 degrees
+     - fd_gain and sub_loop rerun at every corner after the change: gain 0.998, phase margin 126 to 127 degrees. VAMP and VCASP are gone since R19, so the case no longer arises
    * - D3
      - SF1OUT parked at VDDH while SMP2 is still closed would pull CS2 by up to 226 mV, dependent on the signal.
      - Degrades S2
@@ -122,3 +122,48 @@ The departures of the first cut from the plan, listed in the design notes, were 
      - Degrades a stretch row
      - None yet. Row 3 holds (S2/S1 of 25 or more). A higher VTXH or a lower transfer level would extend S2.
      - fullscale: S2 full scale 101 fC at ff_hot, 126 fC at tt
+
+Review of the first cut
+-----------------------
+
+The first cut (schematic, three corners) was read against the specification by a reader with no part in it, and run against a light sequence that the design had not been tuned to. Each finding has a failing case that was worked through or simulated. Results are from the run named in the README's results table; rows on the extracted core say so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, result
+   * - R14
+     - Every pixel pulled the gates of its current sources to a rail while gated, so at each wake-up a column of 480 pixels put about 5 pC on VBN and 3 pC on VBP, which 0.3 uA masters restore in 10 to 17 us. The testbed hid it with one pixel on the column wire.
+     - Breaks function above about 35 rows
+     - The masters run all the time, VBN and VBP at 1.2 uA in four copies of the pixel device. Every pixel current source keeps its gate on its line and is gated in its own current (thin-oxide NMOS in the sources of SF1's sink, the OTA's tail and the amplifier's diode, PMOS switches beside the memory buffer's and the amplifier's sources), and dummies cancel the charge that is left. The column is 120 rows at a 75 um pitch, and every shared line in the testbed carries the other 119 pixels.
+     - settling at every corner, frames and power with the loaded column: S1 moves at most 0.003 mV in the last 0.5 us before SMP1 opens, BUF at most 0.012 mV before STB_UP, and VBP differs by at most 0.11 mV between STB_UP and the store, at every corner. frames decides every frame right at every corner with the loaded column, and power counts 0.077 uW of the column's share at tt
+   * - R15
+     - The 70 C dark current (about 2 pA, 2 fC in a real 1 ms frame) filled most of S1's window at ff_hot, so a 0.9 fC OFF step decided in S2 was 7.7 mV and missed. The 100 us frames of the benches counted a tenth of it.
+     - Breaks function at 70 C
+     - fullscale and frames integrate real 1 ms frames at every corner. VTXL is 0.9 V, so the photodiode holds about 10 fC, and VSAT is 1.93 V, which puts S1's switch point under its full well at ss_cold and above the dark pedestal at ff_hot.
+     - fullscale prints S1's window at every corner, frames decides a 0.9 fC OFF step in S1: S1's window of light above darkness is 6.75, 8.79 and 1.99 fC at tt, ss_cold and ff_hot, S2/S1 is 16.4 or more, and frames decides the 0.9 fC OFF step right at every corner
+   * - R16
+     - drift reported OUT alone after the decision, while the decision sees OUT - REF at STB_UP, and REF leaked 135 fA at ff_hot.
+     - Undermines row 4 and the model
+     - drift also prints decision_drift_mv, the change of OUT - REF at the STB_UP instant over the same gated millisecond. The auto-zero switches are l=1 for less leakage onto REF.
+     - drift at every corner, on the extracted core: decision_drift_mv is 0.075, 0.186 and 0.336 mV at tt, ss_cold and ff_hot
+   * - R17
+     - At twice S2's full scale FD and the photodiode forward-biased, BUF sat at the bottom of its range still settling between decision and store, a static saturated pixel decoded ON at ff_hot, and the tt transient stopped with 'timestep too small'.
+     - Breaks function
+     - An NMOS anti-blooming clamp from the reset line to FD, gate on VAB at 1.8 V, holds a saturated FD at 0.9 to 1.1 V. The sampling switches are l=1, so a saturated sample no longer leaks from the parked SF1OUT.
+     - frames has a static pair at about 260 fC and a drop after it, at every corner: no event for the static pair and OFF for the drop at every corner, decided and stored BUF within 0.22 mV, and every transient runs to its end
+   * - R18
+     - The frame-difference noise estimate was 1.66 mVrms at tt, because the memory buffer and the amplifier added thermal noise over OUT's whole bandwidth.
+     - Breaks row 5
+     - A 100 fF MIM on OUT limits the bandwidth. sub_loop and the settling before each strobe were run again.
+     - noise at tt with each term printed, sub_loop at every corner: 1.26 mVrms at tt with every term finite and positive, and phase margins of 93 to 95 degrees
+   * - R19
+     - The amplifier ran from a steady 2.8 V line that only the bench supplied, and OUT moved 2.1 times any change of it between frames.
+     - Breaks the two-supply requirement
+     - The amplifier is an NMOS input over a diode, so V* is referred to VSS and the IP needs no VAMP line and no regulator. No loop or self-biased block was added, so there is no start-up bench.
+     - frames drops VDDH by 7 mV between two static frames and restores it, at every corner: no event across either step at any corner

@@ -56,6 +56,9 @@ proc read_fullscale {path} {
             continue
         }
         if {![string match "point *" $line]} { continue }
+
+        # skip the dark point after the brightest, which reads S1 alone for lag
+        if {[regexp {^point\s+\d+:\s+\S+\s+fC,\s+S1\s+\S+\s+V,\s+S2 not read$} $line]} { continue }
         set pattern {^point\s+(\d+):\s+(\S+)\s+fC,\s+S1\s+(\S+)\s+V,\s+S2\s+(\S+)\s+V$}
         if {![regexp $pattern $line -> index charge s1 s2]} {
             fail "unreadable point line in $path: $line"

@@ -21,8 +21,8 @@ proc main {argv} {
     set points [list 0 [expr {[lindex $levels 0] * $scale}]]
     for {set k 1} {$k < [llength $levels]} {incr k} {
         set edge [expr {$t0 + $k * $tframe + $offset}]
-        lappend points [format %.6g $edge] [format %.6g [expr {[lindex $levels [expr {$k - 1}]] * $scale}]]
-        lappend points [format %.6g [expr {$edge + 10e-9}]] [format %.6g [expr {[lindex $levels $k] * $scale}]]
+        lappend points [format %.9g $edge] [format %.9g [expr {[lindex $levels [expr {$k - 1}]] * $scale}]]
+        lappend points [format %.9g [expr {$edge + 10e-9}]] [format %.9g [expr {[lindex $levels $k] * $scale}]]
     }
     puts "* made by scripts/pwl.tcl $argv"
     set card "$name $plus $minus PWL("

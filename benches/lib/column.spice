@@ -3,20 +3,23 @@
 * on each bias line.
 
 * Estimated column bias wire
-* about 4.8 mm of metal 2 for 480 rows, one pi section
+* 9 mm of 1 um metal 2 for 120 rows at a 75 um pitch, two pi sections
 .subckt fujev_column_wire A B
-CA A 0 0.25p
-RW A B 500
-CB B 0 0.25p
+CA A 0 0.27p
+RA A mid 560
+CM mid 0 0.54p
+RB mid B 560
+CB B 0 0.27p
 .ends fujev_column_wire
 
 * Column reference current
-* PMOS mirror output. The master diode runs from its own supply line, which
-* a chip shares over every column, so a bench that measures power leaves it out.
+* PMOS mirror output at four times iref. The master diode runs from its own
+* supply line, which a chip shares over every column, so a bench that
+* measures power leaves it out.
 .subckt fujev_reference IREF VREFSUP VDDH iref=0.3u
 IMAST mg 0 {iref}
 XMM mg mg VREFSUP VREFSUP sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMS IREF mg VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMS IREF mg VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends fujev_reference
 
 * Reference, bias and wires

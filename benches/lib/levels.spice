@@ -1,13 +1,19 @@
 * Fujev operating levels
 * reset and transfer lines
 .param vrst_level=2.6 vflush_level=1.0
-* VTXL at 1.5 V keeps the overflow barrier high enough for a 7 fC full well
-* in a 1 ms frame
-.param vtxl=1.5 vtxh=2.7
+* VTXL at 0.9 V holds about 10 fC in the photodiode for a 1 ms frame, which
+* leaves room for the 2.8 fC of dark charge at 70 C. VTXH at 2.4 V keeps the
+* transfer level near 1.3 to 1.5 V, so FD's window stays above the full well.
+.param vtxl=0.9 vtxh=2.4
 * steady analog lines
-.param vsat_level=2.1
+* VSAT puts S1's switch point at about 9 fC at ss_cold, under its full well
+* of about 10 fC, and 2.2 fC above the dark pedestal at ff_hot
+.param vsat_level=1.93
 * anti-blooming clamp gate on FD
-.param vab_level=0
+* The clamp holds a saturated FD near 0.9 V (ss_cold) to 1.1 V (ff_hot).
+* Higher, it would catch FD's dip during S1's read near S2's full scale and
+* add charge that S2 then misses.
+.param vab_level=1.8
 * threshold line: rest, event step, gain hysteresis step
 * CREF carries about 3.2 fF more on REF, so 12.4 mV on VTH moves REF 12 mV
 .param vth_rest=1.0 dvth=0.0124 dhys=0.0206

@@ -38,9 +38,9 @@ while k < nf
   let bufdecide[k] = vbuf
   let bufstore[k] = vbufs
   meas tran vout find v(xtb.xpix.out) at=$&tdecide
-  meas tran vref find v(xtb.xpix.xcore.xcmp.ref) at=$&tdecide
+  meas tran vref find v(xtb.xpix.xcore.xcmp_ref) at=$&tdecide
   meas tran vs1 find v(xtb.xpix.buf) at=$&tsat
-  meas tran vsatref find v(xtb.xpix.xcore.xcmp.ref) at=$&tsat
+  meas tran vsatref find v(xtb.xpix.xcore.xcmp_ref) at=$&tsat
   let e = expect[k]
   let g = expectgain[k]
   set word = none

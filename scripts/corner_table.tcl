@@ -1,0 +1,65 @@
+#!/usr/bin/env tclsh
+# Corner table for the docs
+
+# Turns the values.csv that signoff sim leaves into a Markdown table with one
+# line a figure and one column a corner or sample, and writes it with the
+# command that made it.
+#   corner_table.tcl VALUES OUTPUT TITLE COMMAND
+
+set ::program corner_table
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+
+# Read the rows, keeping the order in which figures and places first appear
+proc read_values {path} {
+    set lines [split [string trim [read_text $path]] "\n"]
+    if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
+        fail "unexpected header in $path: [lindex $lines 0]"
+    }
+    set figures {}
+    set places {}
+    set values [dict create]
+    set units [dict create]
+    foreach line [lrange $lines 1 end] {
+        set fields [split $line ","]
+        if {[llength $fields] != 5} { fail "not five fields in $path: $line" }
+        lassign $fields figure place value unit netlist
+        if {$figure eq "" || $place eq ""} { fail "empty row or place in $path: $line" }
+        if {![is_number $value]} { fail "not a number in $path: $line" }
+        if {$figure ni $figures} { lappend figures $figure }
+        if {$place ni $places} { lappend places $place }
+        dict set values $figure $place $value
+        dict set units $figure $unit
+    }
+    if {[llength $figures] == 0} { fail "no values in $path" }
+    return [list $figures $places $values $units]
+}
+
+proc main {argv} {
+    if {[llength $argv] != 4} { fail "usage: corner_table.tcl VALUES OUTPUT TITLE COMMAND" }
+    lassign $argv source target title command
+    lassign [read_values $source] figures places values units
+
+    # build the table, with a dash where a figure was not made at a place
+    set text "# $title\n\nThe table below was written by scripts/corner_table.tcl from the run of\n\n    $command\n\n"
+    append text "| Row | Unit | [join $places { | }] |\n"
+    append text "|---|---|[string repeat {---|} [llength $places]]\n"
+    foreach figure $figures {
+        set cells {}
+        foreach place $places {
+            if {[dict exists $values $figure $place]} {
+                lappend cells [dict get $values $figure $place]
+            } else {
+                lappend cells -
+            }
+        }
+        append text "| $figure | [dict get $units $figure] | [join $cells { | }] |\n"
+    }
+    set handle [open $target w]
+    puts -nonewline $handle $text
+    close $handle
+    puts "corner_table: [llength $figures] rows at [llength $places] places written to $target"
+}
+
+if {[info exists argv0] && [file tail $argv0] eq [file tail [info script]]} {
+    main $argv
+}

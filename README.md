@@ -8,64 +8,76 @@ The IP is hand-written SPICE in `cells/`, one block a file, simulated with the k
  light -> PD --TX--> FD --SF1--SMP1/SMP2--> CS1, CS2 --SF2--> BUF --C1--> X --[amplifier]--> OUT --+--> OTA --> inverter --> latches --> UP DN GAIN GAIN_PREV
                       |                      (memory)    ^ SEL1/SEL2      C2 from OUT, PHI1 X-OUT   |      ^ REF on CREF (VTH)
                     OVF--CS 100 fF, RST to VRST, CT from TP                                 BUF ---+ (gain choice, REF loaded from VSAT)
- column: fujev_bias (VBN, VBP, VCASP from IREF, gated with ENFE and ENRD)
+ column: fujev_bias (VBN, VBP, VCASN from the reference current, always on, shared by 120 rows)
 ```
 
 | Block | File | Contents |
 |---|---|---|
-| Front end | cells/fujev_frontend.spice | TX, RST and OVF transmission gates, CS, FD top-up and test capacitors, SF1 with a gated sink |
-| Memory | cells/fujev_memory.spice | SMP1 and SMP2, CS1 and CS2, memory buffer SF2 with one input device per capacitor, selected in the drains |
-| Subtractor | cells/fujev_subtractor.spice | C1 = C2 = 90 fF, cascoded PMOS common-source amplifier on the steady VAMP line, reset switch PHI1 |
+| Front end | cells/fujev_frontend.spice | TX, RST and OVF transmission gates, CS, FD top-up and test capacitors, anti-blooming clamp, SF1 with a sink gated in its own current |
+| Memory | cells/fujev_memory.spice | SMP1 and SMP2, CS1 and CS2, memory buffer SF2 with one input device per capacitor, selected in the drains, its source gated in its own current |
+| Subtractor | cells/fujev_subtractor.spice | C1 = C2 = 90 fF, cascoded NMOS common-source amplifier over a diode (V* referred to VSS), 100 fF OUT load, CMOS reset switch PHI1 |
 | Comparator | cells/fujev_comparator.spice | input select, CREF, VSAT load, five-transistor OTA with a CMOS auto-zero switch and dummies, AC-coupled auto-zeroed inverter, level shifter |
-| Core | cells/fujev_core.spice | subtractor and comparator |
+| Core | cells/fujev_core.spice, layout/fujev_core.tcl | subtractor and comparator, drawn in Magic with C1 and C2 in a common-centroid array |
 | Latches | cells/fujev_latches.spice | UP, DN, GAIN and GAIN_PREV, memory selection |
 | Pixel | cells/fujev_pixel.spice | the blocks above with estimated wire loads |
-| Column bias | cells/fujev_bias.spice | gated mirror masters for VBN, VBP and VCASP |
+| Column bias | cells/fujev_bias.spice | mirror masters for VBN, VBP and VCASN, always on |
 
 ## Results
 
-Every figure below comes from the schematic (transistor-level netlists with junction areas and estimated wire loads, no layout extracted yet), from `signoff run signoff/fujev.toml` on the design at commit 39cde00. The corners are tt (1.8 V and 3.3 V, 27 C), ss_cold (1.62 V and 2.97 V, 0 C) and ff_hot (1.98 V and 3.63 V, 70 C).
+Every figure below comes from `make test` (`signoff run signoff/core.toml` and `signoff run signoff/fujev.toml`) on the design at commit COMMIT. "Extracted core" means the subtraction amplifier and comparator extracted from their layout (capacitance only) with the other blocks as schematics with estimated wire loads. Every pixel-level bench carries the column's other 119 pixels on the shared lines. The corners are tt (1.8 V and 3.3 V, 27 C), ss_cold (1.62 V and 2.97 V, 0 C) and ff_hot (1.98 V and 3.63 V, 70 C).
 
 | Row | Limit | tt | Worst corner | Source | Status |
 |---|---|---|---|---|---|
-| Frame-difference gain | 0.9 to 1.1 V/V | 0.998 | 0.998 (ff_hot) | schematic | met; the limit asks for the extracted core, which is pending |
-| Offset sigma, 30 mismatch samples | at most 5 mV | 0.100 (mean 0.297) | tt only | schematic | met; extracted core pending |
-| S2/S1 full-scale charge | at least 10 | 28.0 | 25.2 (ss_cold) | schematic | met |
-| Drift of the stored frame in 1 ms | at most 4 mV | 0.018 | 0.030 (ss_cold) | schematic | met |
-| Frame-difference noise | at most 1.5 mVrms | 1.66 | tt only | schematic, .noise plus sampled kT/C | missed, pending: the memory buffer and amplifier add thermal noise over OUT's whole bandwidth |
-| Power at 1000 frames a second | at most 1 uW | 0.153 | tt only | schematic | met |
-| Test mode, wrong events | 0 | 0 | 0 at every corner | schematic | met; extracted core pending |
-| Scene, wrong events | 0 | 0 | tt only | schematic | met |
-| Frames, wrong events | 0 | 0 | 0 at every corner | schematic | met |
-| Subtractor phase margin | at least 60 deg | 126.0 | 126.0 (tt) | schematic | met |
-| Comparator phase margin | at least 60 deg | 88.9 | 88.4 (ff_hot) | schematic | met |
+| Frame-difference gain | 0.9 to 1.1 V/V | 0.988 | 0.987 (ff_hot) | extracted core | met, in both configurations |
+| Offset sigma, 30 mismatch samples | at most 5 mV | 0.56 | tt only | extracted core | met |
+| S2/S1 full-scale charge | at least 10 | 17.2 | 16.4 (ss_cold) | extracted core | met, in real 1 ms frames |
+| Drift of the stored frame in 1 ms | at most 4 mV | 0.107 | 0.295 (ff_hot) | extracted core | met, and OUT - REF at the strobe drifts 0.336 mV at ff_hot |
+| Frame-difference noise | at most 1.5 mVrms | 1.26 | tt only | extracted core for the sampled terms, schematic copies for .noise | met |
+| Power at 1000 frames a second | at most 1 uW | 0.176 | tt only | extracted core | met, with one 120th of the column |
+| Test mode, wrong events | 0 | 0 | 0 at every corner | extracted core | met |
+| Scene, wrong events | 0 | 0 | tt only | extracted core | met |
+| Frames, wrong events | 0 | 0 | 0 at every corner | extracted core | met, in real 1 ms frames with a saturated pair |
+| Subtractor phase margin | at least 60 deg | 95.2 | 93.3 (ss_cold) | extracted core | met |
+| Comparator phase margin | at least 60 deg | 86.8 | 86.3 (ff_hot) | extracted core | met |
+| S1 settled before SMP1 opens | at most 0.5 mV | 0.000 | 0.003 (ff_hot) | extracted core | met |
+| BUF settled before STB_UP | at most 0.5 mV | 0.012 | 0.012 (tt) | extracted core | met |
+| VBP at STB_UP against the store | at most 0.25 mV | 0.105 | 0.110 (ss_cold) | extracted core | met |
+| Core DRC, LVS, gain alone | zero errors, a match, 0.9 to 1.1 | PASS | 0.987 (ff_hot) | extracted core | met (signoff/core.toml) |
 | Model against transistors | at most 3 mV | | | | pending, the model is not built |
 | Sequencer bench, reset test, slack, routing | 0 failures, no negative slack | | | | pending, the sequencer is not built |
 | Dynamic range (stretch) | at least 80 dB | | | | not measured, needs the model |
 | False events in 300 draws (stretch) | at most 1% | | | | not measured, needs the model |
+
+The last three settling rows are the project's own, added for the column. Each block's shortest bench was also run once at the crossings of the specification's ranges (doc/crossings.md), and test mode and the frame sequence over ten mismatch seeds (doc/mismatch.md), outside CI.
 
 Every figure not met and every part not built yet is listed in `signoff/pending`, which the test command prints. doc/datasheet.md has the operating levels, the frame timing, the tester procedure and the per-corner figures, and doc/design_review.rst the findings of the plan's review with the bench that covers each.
 
 ## Commands
 
 ```
-make sim     # the long scene at tt, with each frame's decoded event beside the expected one
-make test    # the script tests, then signoff run on every configuration in signoff/
+make sim          # the long scene at tt, with each frame's decoded event beside the expected one
+make test         # the script tests, then signoff run on every configuration in signoff/
+make layout       # draw the core in Magic into build/layout/fujev_core.gds
+make column-load  # write the column's other pixels as one load copy, build/column_load.spice
+make crossings    # each block's shortest bench at the crossings of the ranges, into doc/crossings.md
+make mc           # test mode and the frame sequence over ten mismatch seeds, into doc/mismatch.md
+make plots        # the datasheet plots
 ```
 
-`make test` is what CI runs (`.ci/run`). It took 6 minutes on 8 cores.
+`make test` is what CI runs (`.ci/run`). It took MINUTES minutes on 8 cores.
 
 ## Tools
 
-The project needs ngspice 45, the sky130A kit under `PDK_ROOT`, Tcl 8.6 and GNU make. It also needs `signoff`, the sign-off command installed on the machine, which runs every bench at every corner and holds each figure to the specification. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that every failure is on the pending list.
+The project needs ngspice 45, Magic 8.3 with the sky130A kit under `PDK_ROOT`, Tcl 8.6 and GNU make. The plot of the drawn core needs KLayout's Python module ($PYTHON_EXE), because Tcl has no headless layout renderer here. It also needs `signoff`, the sign-off command installed on the machine, which runs every bench at every corner and holds each figure to the specification. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that every failure is on the pending list.
 
 ## Files
 
 | Folder | Contents |
 |---|---|
 | cells/ | one subcircuit a file |
-| benches/ | one ngspice testbench per figure, and benches/lib/ with the photodiode model, operating levels, frame drive, column bias wire and reference, pixel testbed and frame readout |
-| scripts/ | event decode, mismatch statistics and plots, in Tcl |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| layout/ | the Magic Tcl script that draws the core, and the script that plots it |
+| benches/ | one ngspice testbench per figure, the configurations of the crossings and mismatch runs, and benches/lib/ with the photodiode model, operating levels, frame drive, column bias wire and reference, pixel testbed and frame readout |
+| scripts/ | event decode, mismatch statistics, plots, the column load copy and the corner tables, in Tcl |
+| signoff/ | the sign-off configurations of the pixel and the drawn core, the locked limits and the pending list |
 | tests/ | script tests, their cases in tests/cases/ and the planted faults in tests/faults/ |
 | doc/ | datasheet, design review, design notes, failure notes and plots |

@@ -1,12 +1,12 @@
 # Fujev datasheet
 
-Fujev is a global-shutter frame-difference event pixel with a lateral overflow capacitor, for SKY130. Each frame, the photodiode's charge is read at two gains and stored in the pixel. The pixel compares the stored signal with the one kept from the previous frame and reports an ON or OFF event when the difference passes a 12 mV threshold at the memory buffer. This page describes normal operation, the pins, the levels and timing that the benches use, the tester procedure and the measured figures. All figures are from the schematic.
+Fujev is a global-shutter frame-difference event pixel with a lateral overflow capacitor, for SKY130. Each frame, the photodiode's charge is read at two gains and stored in the pixel. The pixel compares the stored signal with the one kept from the previous frame and reports an ON or OFF event when the difference passes a 12 mV threshold at the memory buffer. This page describes normal operation, the pins, the levels and timing that the benches use, the column that the pixel is built for, the tester procedure and the measured figures. Figures come from transistor-level simulation, with the core (subtraction amplifier and comparator) extracted from its layout and every other block from its schematic, unless a figure says otherwise.
 
 ## Operation
 
-During integration the overflow switch OVF is on and TX sits at its barrier level VTXL, so charge that overflows the photodiode (PD) spills into the floating diffusion (FD) and the 100 fF overflow capacitor CS together. At the end of integration OVF opens and TX transfers the PD's charge onto FD alone. The high-gain signal S1 (FD, about 12 fF) is sampled onto CS1 through the source follower SF1. OVF then closes, TX pulses again, and the low-gain signal S2 (FD and CS, about 112 fF) is sampled onto CS2. FD, CS and the PD are then reset with a flush, and integration starts again. The frame is global shutter, because every pixel samples at the same time and keeps both signals in its memory.
+During integration the overflow switch OVF is on and TX sits at its barrier level VTXL, so charge that overflows the photodiode (PD) spills into the floating diffusion (FD) and the 100 fF overflow capacitor CS together. At the end of integration OVF opens and TX transfers the PD's charge onto FD alone. The high-gain signal S1 (FD, about 12 fF) is sampled onto CS1 through the source follower SF1. OVF then closes, TX pulses again, and the low-gain signal S2 (FD and CS, about 112 fF) is sampled onto CS2. FD, CS and the PD are then reset with a flush, and integration starts again. Light beyond S2's full scale is held off by an anti-blooming clamp from the reset line to FD, so a saturated pixel reads a steady S2 and gives no event. The frame is global shutter, because every pixel samples at the same time and keeps both signals in its memory.
 
-The read phase starts when ENRD enables the memory buffer SF2, the subtraction amplifier and the comparator. The buffer output BUF reads the signal that the previous frame chose (GAIN_PREV). The amplifier's input capacitor C1 still holds the previous frame's BUF as charge on its floating input X, so OUT moves by minus the difference between the two frames (C1 = C2, a gain of 1 V/V). The comparator compares OUT with REF, which holds the amplifier's reset level on CREF. Stepping the bottom plate VTH up by the event step and strobing STB_UP gives UP (OUT above REF, more light). Stepping it down and strobing STB_DN gives DN (less light).
+The read phase starts when ENRD enables the memory buffer SF2, the subtraction amplifier and the comparator. The buffer output BUF reads the signal that the previous frame chose (GAIN_PREV). The amplifier's input capacitor C1 still holds the previous frame's BUF as charge on its floating input X, so OUT moves by minus the difference between the two frames (C1 = C2, a gain of 1 V/V). The amplifier is an NMOS input over a diode with an NMOS cascode and a PMOS source, so its reset level V* is two NMOS gate-source voltages above VSS and does not follow either supply. A 100 fF capacitor on OUT limits its noise bandwidth. The comparator compares OUT with REF, which holds the amplifier's reset level on CREF. Stepping the bottom plate VTH up by the event step and strobing STB_UP gives UP (OUT above REF, more light). Stepping it down and strobing STB_DN gives DN (less light).
 
 The comparator then chooses the gain of the current frame. BUF reads S1 and REF is loaded from VSAT. Strobe A gives S2 when S1 is below VSAT. VTH is raised by 20 mV at REF and strobe B gives S2 when S1 is below VSAT plus 20 mV. GAIN takes strobe A when GAIN_PREV is S1 and strobe B when it is S2, so a pixel that sits at VSAT holds its gain. Finally BUF reads the chosen signal and the amplifier and comparator are reset and auto-zeroed in turn, which stores the current frame on X and the amplifier's reset level, with the OTA's offset, on REF.
 
@@ -31,9 +31,9 @@ The column reads UP, DN, GAIN and GAIN_PREV after ENRD falls and decodes each fr
 | TP | input | 0 to 0.2 V | test pulse onto FD through 2.6 fF |
 | VRST | input | 1.0 V then 2.6 V | reset line, flush and reset levels |
 | SMP1, SMP2 | input | 0/VDDH | memory sampling of S1 and S2 |
-| ENFE, ENRD | input | 0/VDDH | front-end and read enables, which gate the pixel's sinks and the column bias |
+| ENFE, ENRD | input | 0/VDDH | front-end and read enables, which gate the pixel's own currents |
 | PHI1_N | input | 0/VDDH | amplifier reset, active low |
-| VSAT | input | 2.1 V | gain switch point at BUF |
+| VSAT | input | 1.93 V | gain switch point at BUF |
 | VTH | input | 1.0 V rest | bottom plate of CREF, stepped for the thresholds |
 | SAT, SAT_N | input | 0/VDDH | comparator input from BUF instead of OUT |
 | LOAD_N | input | 0/VDDH | loads REF from VSAT, active low |
@@ -44,13 +44,13 @@ The column reads UP, DN, GAIN and GAIN_PREV after ENRD falls and decodes each fr
 | STORE | input | 0/VDD | memory selection follows GAIN |
 | CLR | input | 0/VDD | memory selection forced to S1 |
 | UP, DN, GAIN, GAIN_PREV | output | 0/VDD | latched results, GAIN high for S2 |
-| VBN, VBP, VCASP | input | from fujev_bias | column bias lines |
-| VAMP | supply | 2.8 V | steady line for the subtraction amplifier |
+| VBN, VBP, VCASN | input | from fujev_bias | column bias lines, steady at all times |
+| VAB | input | 1.8 V | gate of the anti-blooming clamp on FD |
 | VDDH | supply | 3.3 V +- 10% | analog supply |
 | VDD | supply | 1.8 V +- 10% | latch supply |
 | VSS | supply | 0 V | ground |
 
-VAMP must be as steady between frames as VRST. The amplifier's reset level V* follows VAMP one for one and does not follow VDDH, so a 7 mV step of VDDH between two frames gives no event. OUT moves 2.1 times any change of VAMP between a frame's store and the next decision, so VAMP must not change by more than 0.5 mV in that time. VAMP must never exceed VDDH by more than 0.3 V. Bring VDDH up before VAMP and take it down after.
+Every line marked as a level (VRST, VSAT, VTH at rest, VAB) draws no DC current, so one source can serve the whole array. A step of VDDH between two frames gives no event, because V* is referred to VSS and the bias lines follow VDDH through their masters.
 
 CLR only forces the memory selection to S1 and clears no latch.
 
@@ -59,10 +59,11 @@ CLR only forces the memory selection to S1 and clears no latch.
 | Line | Level | Note |
 |---|---|---|
 | VRST | 2.6 V, 1.0 V during the flush | FD and CS reset level |
-| VTXL, VTXH | 1.5 V, 2.7 V | TX barrier during integration, and transfer |
-| VSAT | 2.1 V | 0.26 to 0.34 V below BUF in darkness |
+| VTXL, VTXH | 0.9 V, 2.4 V | TX barrier during integration, and transfer |
+| VSAT | 1.93 V | S1's switch point, 9.1 fC at ss_cold and 2.3 fC of light above a 2.8 fC dark pedestal at ff_hot |
+| VAB | 1.8 V | anti-blooming clamp gate, holds a saturated FD at 0.9 to 1.1 V |
 | VTH steps | 12.4 mV for the event threshold, 20.6 mV for the hysteresis | REF carries about 3 fF beside CREF |
-| IREF | 0.3 uA | each pixel sink and source copies it 1:1 |
+| IREF | 0.3 uA | the column masters run at four times IREF in four copies of the pixel device, so each pixel sink and source carries 0.3 uA (the amplifier's source 0.45 uA) |
 | TP step | 0.136 V | 25 mV at BUF at tt (23 to 26 mV over the corners) |
 
 ## Frame timing
@@ -91,7 +92,13 @@ Times are from the start of the frame, at 1000 frames a second. Lines not listed
 | 29 to 32, 32.5, 33 | PHI1 on, then AZ, then AZI, each opening in that order |
 | after 35 | the column reads the latches |
 
-The column bias settles about 1.5 us (VBN) and 3.5 us (VBP) after its enable, because 0.3 uA charges the column wire. BUF is settled about 2 us before STB_UP.
+## The column
+
+The pixel is built for a column of 120 rows (a 160 x 120 array) at a 75 um pitch, 9 mm of column. The pitch comes from the drawn core, 72.9 x 52.1 um, with the front end, the memory and the latches beside it, about 5000 um2 a pixel. Every pixel runs the frame at the same time, so all 120 pixels of a column wake together on the shared lines.
+
+The column bias (fujev_bias) runs all the time. VBN and VBP come from masters at 1.2 uA and VCASN from a 0.3 uA leg, and every pixel keeps the gates of its current sources on these lines and gates its own currents. When the whole column wakes, VBN moves by up to 122 mV, VBP by up to 51 mV and VCASN by up to 45 mV, and each is back before it matters: the sampled S1 moves by at most 0.003 mV in the last 0.5 us before SMP1 opens, BUF by at most 0.012 mV in the last 0.5 us before STB_UP, and VBP differs by at most 0.11 mV between STB_UP and the store (settling bench, every corner). V* follows VBP about one for one, which is why VBP is held that closely.
+
+The pixel's power counts one 120th of the column's bias (9.2 uW a column) and of the charge of the control lines and levels (0.03 uW).
 
 ## Tester procedure
 
@@ -101,7 +108,7 @@ The test capacitor lets a tester check the gain, the threshold and both polariti
 2. Run five frames in test mode, in which the transfer at the start of the frame is left out, with TP at 0, 0, +0.136 V, 0 and 0. TP steps at 2.5 us and returns to rest while RST is on.
 3. Frames 0 and 1 are discarded. Frame 2 must report OFF (+25 mV at BUF), frame 3 ON (-25 mV) and frame 4 no event. GAIN and GAIN_PREV must both be S1 in frames 2 to 4.
 
-Every decision is taken 7.5 us after ENRD rises, well within the 20 us that the specification allows.
+Every decision is taken 7.5 us after ENRD rises, within the 20 us that the specification allows.
 
 ## Measured figures
 
@@ -109,32 +116,40 @@ Every decision is taken 7.5 us after ENRD rises, well within the 20 us that the 
 
 ![OUT minus REF at the decision and the event of each frame of the scene at tt](plots/scene.png)
 
-From `signoff run signoff/fujev.toml` on the design at commit 39cde00, schematic netlists.
+![The drawn core](plots/fujev_core.png)
+
+From `make test` (`signoff run signoff/core.toml` and `signoff run signoff/fujev.toml`) on the design at commit COMMIT. The core is extracted from its layout (capacitance only, 3795 um2, 276 fF of wiring, zero DRC errors and an LVS match) and the other blocks are schematics with estimated wire loads. Every pixel-level bench carries the column's other 119 pixels. The corners are tt (1.8 V and 3.3 V, 27 C), ss_cold (1.62 V and 2.97 V, 0 C) and ff_hot (1.98 V and 3.63 V, 70 C).
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Frame-difference gain (V/V) | 0.998 | 0.998 | 0.998 |
-| Amplifier reset level V* (V) | 1.78 | 1.68 | 1.90 |
-| S2/S1 full-scale charge | 28.0 | 25.2 | 33.6 |
-| S1 full scale (fC) | 4.52 | 5.94 | 3.00 |
-| S2 full scale (fC) | 126 | 150 | 101 |
-| S2 linearity through the S1 window (%) | 0.43 | 0.51 | 1.40 |
-| FD capacitance (fF) | 12.3 | 14.9 | 10.1 |
-| BUF in darkness, S1 (V) | 2.42 | 2.44 | 2.35 |
-| Drift of the stored frame in 1 ms (mV) | 0.018 | 0.030 | 0.029 |
-| Leakage into X (fA) | 1.6 | 2.7 | 2.6 |
-| Drift of REF in 1 ms (mV) | 0.26 | 0.25 | 1.31 |
-| Test-mode BUF steps (mV) | +24.9, -25.0, 0.06 | +25.8, -25.8, 0.01 | +23.0, -23.0, 0.00 |
-| Subtractor phase margin (deg) | 126.0 | 127.0 | 127.1 |
-| Comparator phase margin (deg) | 88.9 | 89.4 | 88.4 |
+| Frame-difference gain (V/V), extracted core, in both configurations | 0.988 | 0.988 | 0.987 |
+| Amplifier reset level V* (V) | 1.89 | 2.06 | 1.70 |
+| Subtractor loop gain in amplify (dB) | 45.3 | 44.0 | 45.4 |
+| S2/S1 full-scale charge | 17.2 | 16.4 | 39.5 |
+| S1 full scale (fC) | 7.07 | 9.13 | 2.31 |
+| S1 window of light above darkness (fC) | 6.75 | 8.79 | 1.99 |
+| S2 full scale (fC) | 122 | 150 | 91 |
+| S2 linearity through the S1 window (%) | 0.74 | 0.27 | 0.45 |
+| FD capacitance (fF) | 12.8 | 15.4 | 10.2 |
+| BUF in darkness, S1 (V) | 2.41 | 2.44 | 2.12 |
+| Drift of the stored frame in 1 ms (mV) | 0.107 | 0.077 | 0.295 |
+| Drift of OUT - REF at the strobe in 1 ms (mV) | 0.075 | 0.186 | 0.336 |
+| Leakage into X (fA) | 9.6 | 6.9 | 26.6 |
+| Test-mode BUF steps (mV) | +24.6, -24.5, 0.13 | +26.0, -25.8, 0.07 | +22.6, -22.5, -0.01 |
+| Subtractor phase margin (deg) | 95.2 | 93.3 | 95.0 |
+| Comparator phase margin (deg) | 86.8 | 87.5 | 86.3 |
 | Test mode and frames, wrong events | 0 | 0 | 0 |
 
-OUT minus REF at the decision, as the scene plot shows it, includes the 12 mV event step on REF and the OTA's own offset of a few millivolts, which auto-zero stores on REF and the comparator takes off again.
+The short frame sequence (frames) runs real 1 ms frames at every corner: two static frames across a 7 mV step of VDDH and back, an ON and an OFF of 2 and 0.9 fC in S1, a change to S2 and back, a static pair at about 260 fC (twice S2's full scale) and a drop to 60 fC after it. Every decided frame is right at every corner, and in the saturated pair the decided and stored BUF agree within 0.22 mV.
 
-At tt only: offset sigma 0.100 mV with a mean of 0.297 mV over 30 mismatch samples, noise 1.66 mVrms (over the 1.5 mV limit), power 0.153 uW, and no wrong event in the 19-frame scene.
+At tt only: offset sigma 0.56 mV over 30 mismatch samples on the extracted core, noise 1.26 mVrms, power 0.176 uW, and no wrong event in the 19-frame scene.
 
-The noise is an estimate, because ngspice has no periodic noise analysis. Its terms at OUT, for a difference of two frames, are FD reset 0.69 mV, photodiode transfer 0.66 mV, memory sampling 0.28 mV, source followers 1.17 mV (SF1 0.45, SF2 1.08), amplifier reset 0.30 mV and amplifier in the decision 0.55 mV. SF2 and the amplifier are integrated over OUT's whole bandwidth, which dominates. The power at tt is 0.116 uW from VDDH (pixel, one gated column bias and the reference mirror output), 0.036 uW from VAMP, 0.4 nW from VDD and 0.2 nW of control-line charge.
+The noise is an estimate, because ngspice has no periodic noise analysis. Its terms at OUT, for a difference of two frames, are FD reset 0.69 mV, photodiode transfer 0.66 mV, memory sampling 0.28 mV, source followers 0.58 mV (SF1 0.45, SF2 0.37), amplifier reset 0.30 mV and amplifier in the decision 0.39 mV. The sampled terms use gains measured on the pixel with the extracted core, and the .noise copies of the amplifier are schematics, because the extraction renames the devices whose noise is summed.
+
+The power at tt is 0.099 uW of the pixel's own (0.099 uW from VDDH, 0.6 nW from VDD) and 0.077 uW of its share of the column: 9.2 uW of column bias and 0.03 uW of line charge, over 120 rows.
+
+At the crossings of the ranges and over mismatch, see doc/crossings.md and doc/mismatch.md, each with the command that made it.
 
 ## Limitations
 
-The noise estimate of 1.66 mV misses the 1.5 mV limit, because the memory buffer and the amplifier add thermal noise over OUT's whole bandwidth. The core is not drawn yet, so the rows that the specification holds on the extracted core (gain, offset and test mode) are met on the schematic only. The pixel model, the frame sequencer and its flow are not built, so the dynamic range and false-event figures are not measured. S1's full scale spreads by a factor of two over the corners, mostly with FD's MIM capacitance, and the dark charge at ff_hot over a 1 ms frame has not been simulated.
+The model of the pixel, the frame sequencer and its flow are not built, so the dynamic range and false-event figures are not measured. S1's full scale spreads by a factor of four over the corners, with FD's capacitance and the 70 C dark pedestal, and at ff_hot a single VSAT leaves only about 2 fC of light in S1 above darkness. The frame benches cap the time step, because a latch flipped under a 0.2 us step at ss_cold (see the design notes). The core is drawn at 3800 um2 in two rows of transistors beside its capacitors, which sets the 75 um pitch; placing the MIM capacitors over the transistors would shrink it.

@@ -1,23 +1,26 @@
 # Design notes
 
-These notes record where the first cut of the pixel differs from its plan, and why, and how the benches are run. The block files carry the same reasons beside the devices.
+These notes record where the pixel differs from its plan, and why, and how the benches are run. The block files carry the same reasons beside the devices.
 
 ## Departures from the plan
 
 | Item | Plan | As built | Reason |
 |---|---|---|---|
-| Amplifier supply | PMOS input and VCASP on VDDH, V* about 2.3 V | input, cascode, reset switch well and the VCASP master on VAMP, a steady 2.8 V line; V* is 1.78 V (tt), 1.68 V (ss_cold), 1.90 V (ff_hot) | A 7 mV step of VDDH between frames moved V* with it and the charge on X turned it into 14 mV at OUT, a false event in every pixel (case S1 of the design review) |
-| VCASP | about 1.47 V below the amplifier supply | 1.5 to 1.7 V below VAMP, from a w=0.42 l=10 diode in its own well on VAMP | A well on VDDH put a junction from VAMP to VDDH in every column (finding D2 of the design review). The input device keeps about 0.3 V of drain headroom |
-| VTXL | 1.8 V | 1.5 V | At 1.8 V the photodiode held only 4.4 to 5.0 fC in a 1 ms frame. At 1.5 V it holds 7.0 to 7.6 fC, which still fits FD's window |
+| Amplifier | PMOS input on VDDH, V* about 2.3 V | NMOS input over a diode of its own size, NMOS cascode on VCASN, PMOS source on VBP; V* is two NMOS gate-source voltages above VSS, 1.86 V (tt), 2.03 V (ss_cold), 1.66 V (ff_hot) | A PMOS input refers V* to its supply. On VDDH a 7 mV step between frames gave an event in every pixel (case S1 of the design review), and a separate steady line needed a regulator of its own (R19). Referred to VSS, V* follows no supply, and the diode lifts it into the comparator's input range |
+| Amplifier load | wire and comparator gate | a 100 fF MIM on OUT | Over OUT's whole bandwidth the memory buffer and the amplifier gave 1.66 mV of frame-difference noise (R18) |
+| Current sources | gated at their gates | gates on the bias lines at all times, each gated in its own current, with dummies that cancel the residual wake-up charge | At every wake-up a whole column pulled its gates from a rail onto the shared lines, picocoulombs that the masters could not restore before the strobes (R14) |
+| Column masters | gated with ENFE and ENRD, 0.3 uA | always on; VBN and VBP at 1.2 uA in four copies of the pixel device, VCASN at 0.3 uA | Gated masters woke too slowly for a loaded column. At four times the current they restore VBP within 0.25 mV by STB_UP |
+| VTXL, VTXH | 1.8 V, 2.7 V | 0.9 V, 2.4 V | The photodiode holds about 10 fC in a 1 ms frame, which leaves room for the 2.8 fC of dark charge at 70 C (R15), and the transfer level stays near 1.3 to 1.5 V so FD's window stays above the full well |
 | TX | not sized | w=0.6 l=2 | With l=0.6 the transfer level reached 1.95 V at ff_hot and S2's linear limit fell to 79 fC. At l=2 it is still 1.7 to 1.8 V, so S2's full scale is 101 to 150 fC rather than the planned 134 fC, and the 80 dB stretch row is at risk (finding D4) |
 | FD | 12 fF from junctions and SF1 | a 7.6 fF MIM on FD | The junctions and SF1's gate give only about 1.8 fF |
 | CT | about 1 fF | 2.6 fF MIM, TP step 0.136 V | The kit's 0.8 fF MOM capacitor spreads 21% over the capacitor corners while FD is mostly MIM, so its step would not track FD's gain |
-| Idle nodes | floating | SF1OUT parked at VDDH while ENFE is low, BUF and OUT held at VSS while ENRD is low, cascode gated with ENRD | Floating, each carried a level from one frame into the next (lag, read errors and a 20 mV loss of the stored frame) |
+| Idle nodes | floating | SF1OUT parked at VDDH while ENFE is low, BUF held at VSS and OUT at VDDH while ENRD is low | Floating, each carried a level from one frame into the next (lag, read errors and a 20 mV loss of the stored frame) |
 | Comparator input select | PMOS | CMOS | A PMOS with its well on VDDH lacks gate drive at BUF's low end of 1.2 V |
 | Comparator inverter | AC-coupled, auto-zeroed | the same, with a PMOS header off while ENRD is low | The idle OTA output left the inverter near its trip point, drawing 0.6 uA all frame |
 | Memory selection | by GAIN and GAIN_PREV | SEL2 = not CLR and (GAIN if STORE, else GAIN_PREV), with CLR held high through SAT | The selection must not follow GAIN while a SAT strobe is writing it, or BUF would move during the strobe |
-| Column bias wake-up | about 0.1 us | VBN 1.5 us, VBP 3.5 us | 0.3 uA charges the estimated column wire. SF1 is settled before SMP1 and BUF about 2 us before STB_UP |
-| VSAT gap | 0.35 V below dark BUF | 0.26 to 0.34 V | BUF in darkness varies with the followers' thresholds over the corners |
+| VSAT | 0.35 V below dark BUF | 1.93 V | S1's switch point sits at 9.1 fC at ss_cold, under the point where S1 bends, and leaves 2.2 fC of light above the dark charge at ff_hot. A fixed level cannot give ff_hot more, because S1's gain is 54 mV/fC at ss_cold and 83 mV/fC at ff_hot |
+| Anti-blooming | none | an NMOS clamp from the reset line to FD, gate on VAB at 1.8 V | Light beyond S2's full scale took FD and the photodiode below the range in which the chain settles, and the decided and stored BUF differed (R17). The clamp holds a saturated FD near 0.9 V (ss_cold) to 1.1 V (ff_hot) |
+| Sampling switches | minimum | l=1 | With SF1OUT parked at VDDH, a saturated sample near VSS leaked 127 pA through a 0.5 um switch at ff_hot |
 
 ## Simulator settings
 
@@ -25,24 +28,30 @@ The configuration sets `gmin=1e-15`, because the default gmin across every MOS j
 
 At ss_cold the operating points of test_mode and frames converge only through ngspice's transient fallback. Both benches start the latches from `.ic` and decide every frame right at that corner, but other floating nodes may start unsettled.
 
+The frame benches that integrate real 1 ms frames cap the time step, at 0.1 us in frames and 0.2 us in fullscale. With a 0.2 us cap in frames, a latch at ss_cold flipped between two steps with nothing driving it (doc/failures/frames-latch-flip-long-step.md). The cap avoids the hazard but does not remove it: a latch with more charge on its storage nodes would.
+
+## The column in the benches
+
+Every pixel of the array runs the frame at the same time, so all N pixels of a column wake together on the shared bias lines, the levels and the control lines. The pixel testbed therefore hangs the column's other N - 1 pixels, in darkness, on every shared line. ngspice does not pass a multiplier on a subcircuit instance down into the kit's devices (doc/failures/testbed-column-multiplier.md), so `make column-load` writes build/column_load.spice, a copy of the pixel's cells with m = N - 1 on every device, from the cells themselves. The copy runs from copies of the supplies, so the power bench can tell the pixel's own current from the rest of the column's. fd_gain loads its bias lines in the same way. The settling bench prints how far the sampled S1 and BUF move in the last 0.5 us before SMP1 opens and before STB_UP, and how far VBP is from its level at the store when STB_UP falls, because V* follows VBP about one for one.
+
 ## Loop gain benches
 
-X is both the input device's gate and the feedback node inside the subtractor, so sub_loop cannot break the loop there. It injects a test current at the input device's drain (node cas) and computes the loop gain from the response at X, using a replica of the input device held at the same operating point for its transconductance. cmp_loop injects in series with the OTA's input at INP, which keeps the auto-zero loop closed at DC. Both benches need the nets x and cas to keep their names when the core is drawn.
+X is both the input device's gate and the feedback node inside the subtractor, so sub_loop cannot break the loop there. It injects a test current at the input device's drain (node cas) and computes the loop gain from the response at X, using a replica of the input device held at the same operating point for its transconductance. cmp_loop injects in series with the OTA's input at INP, which keeps the auto-zero loop closed at DC. The layout labels x, cas, REF, INP and the inverter input in its top cell under their flattened names (xsub_x, xsub_cas, xcmp_ref, xcmp_inp, xcmp_invin). signoff maps a probe written as in the schematic, such as v(xcore.xsub.x), only where the drawn cell is instantiated at the deck's top level, so the decks that reach the core through the testbed (xtb.xpix.xcore) probe REF by its extracted name, xcmp_ref, and cannot run with `--schematic`. The sub_loop replica and the .noise copies in the noise bench are the schematic subtractor, because the extraction renames devices.
 
 ## Bench run times
 
-Wall times of one run at tt with `signoff sim signoff/fujev.toml BENCH --corner tt`, one ngspice thread each, on this machine's 8 cores with other runs sharing them. A whole `signoff run` of the configuration took 6 minutes.
+Wall times of one run with `signoff sim signoff/fujev.toml BENCH --corner C`, one ngspice thread each, on this machine's 8 cores with other runs sharing them. Every pixel-level bench carries the column's other 119 pixels, which about doubles its time.
 
 | Bench | Corners | Wall time of one run (s) |
 |---|---|---|
-| fd_gain | 3 | 25 |
-| offset | tt, 30 mismatch samples | 64 |
-| fullscale | 3 | 160 |
-| drift | 3 | 13 |
-| noise | tt | 67 |
-| power | tt | 55 |
-| test_mode | 3 | 62 |
-| scene | tt | 201 |
-| frames | 3 | 110 |
-| sub_loop | 3 | 1.5 |
-| cmp_loop | 3 | 1.5 |
+| fd_gain | 3 | 60 to 130 |
+| offset | tt, 30 mismatch samples | about 60 each |
+| fullscale | 3, real 1 ms frames | 210 to 235 |
+| drift | 3 | 15 to 30 |
+| noise | tt | 113 |
+| power | tt | about 250 |
+| settling | 3 | about 150 |
+| test_mode | 3 | 70 to 120 |
+| scene | tt | 340 |
+| frames | 3, real 1 ms frames | 350 to 410 |
+| sub_loop, cmp_loop | 3 | 2 to 5 |
