@@ -24,7 +24,7 @@ The IP is hand-written SPICE in `cells/`, one block a file, simulated with the k
 
 ## Results
 
-Every figure below comes from `make test` (`signoff run signoff/core.toml` and `signoff run signoff/fujev.toml`) on the design at commit COMMIT. "Extracted core" means the subtraction amplifier and comparator extracted from their layout (capacitance only) with the other blocks as schematics with estimated wire loads. Every pixel-level bench carries the column's other 119 pixels on the shared lines. The corners are tt (1.8 V and 3.3 V, 27 C), ss_cold (1.62 V and 2.97 V, 0 C) and ff_hot (1.98 V and 3.63 V, 70 C).
+Every figure below comes from `make test` (`signoff run signoff/core.toml` and `signoff run signoff/fujev.toml`) on the design at commit a0d57a6. "Extracted core" means the subtraction amplifier and comparator extracted from their layout (capacitance only) with the other blocks as schematics with estimated wire loads. Every pixel-level bench carries the column's other 119 pixels on the shared lines. The corners are tt (1.8 V and 3.3 V, 27 C), ss_cold (1.62 V and 2.97 V, 0 C) and ff_hot (1.98 V and 3.63 V, 70 C).
 
 | Row | Limit | tt | Worst corner | Source | Status |
 |---|---|---|---|---|---|
@@ -48,7 +48,7 @@ Every figure below comes from `make test` (`signoff run signoff/core.toml` and `
 | Dynamic range (stretch) | at least 80 dB | | | | not measured, needs the model |
 | False events in 300 draws (stretch) | at most 1% | | | | not measured, needs the model |
 
-The last three settling rows are the project's own, added for the column. Each block's shortest bench was also run once at the crossings of the specification's ranges (doc/crossings.md), and test mode and the frame sequence over ten mismatch seeds (doc/mismatch.md), outside CI.
+The last three settling rows are the project's own, added for the column. Each block's shortest bench was also run once at the crossings of the specification's ranges (doc/crossings.md), outside CI. Every row held there except that at ff with high resistors and capacitors S1 bends just before VSAT, so fullscale gives no ratio, which is listed in `signoff/pending`. Test mode and the frame sequence were run over ten mismatch seeds at tt (doc/mismatch.md).
 
 Every figure not met and every part not built yet is listed in `signoff/pending`, which the test command prints. doc/datasheet.md has the operating levels, the frame timing, the tester procedure and the per-corner figures, and doc/design_review.rst the findings of the plan's review with the bench that covers each.
 
@@ -64,7 +64,7 @@ make mc           # test mode and the frame sequence over ten mismatch seeds, in
 make plots        # the datasheet plots
 ```
 
-`make test` is what CI runs (`.ci/run`). It took MINUTES minutes on 8 cores.
+`make test` is what CI runs (`.ci/run`). It took 20 minutes on 8 cores, with other runs sharing them.
 
 ## Tools
 

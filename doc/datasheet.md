@@ -118,7 +118,7 @@ Every decision is taken 7.5 us after ENRD rises, within the 20 us that the speci
 
 ![The drawn core](plots/fujev_core.png)
 
-From `make test` (`signoff run signoff/core.toml` and `signoff run signoff/fujev.toml`) on the design at commit COMMIT. The core is extracted from its layout (capacitance only, 3795 um2, 276 fF of wiring, zero DRC errors and an LVS match) and the other blocks are schematics with estimated wire loads. Every pixel-level bench carries the column's other 119 pixels. The corners are tt (1.8 V and 3.3 V, 27 C), ss_cold (1.62 V and 2.97 V, 0 C) and ff_hot (1.98 V and 3.63 V, 70 C).
+From `make test` (`signoff run signoff/core.toml` and `signoff run signoff/fujev.toml`) on the design at commit a0d57a6. The core is extracted from its layout (capacitance only, 3795 um2, 276 fF of wiring, zero DRC errors and an LVS match) and the other blocks are schematics with estimated wire loads. Every pixel-level bench carries the column's other 119 pixels. The corners are tt (1.8 V and 3.3 V, 27 C), ss_cold (1.62 V and 2.97 V, 0 C) and ff_hot (1.98 V and 3.63 V, 70 C).
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -152,4 +152,4 @@ At the crossings of the ranges and over mismatch, see doc/crossings.md and doc/m
 
 ## Limitations
 
-The model of the pixel, the frame sequencer and its flow are not built, so the dynamic range and false-event figures are not measured. S1's full scale spreads by a factor of four over the corners, with FD's capacitance and the 70 C dark pedestal, and at ff_hot a single VSAT leaves only about 2 fC of light in S1 above darkness. The frame benches cap the time step, because a latch flipped under a 0.2 us step at ss_cold (see the design notes). The core is drawn at 3800 um2 in two rows of transistors beside its capacitors, which sets the 75 um pitch; placing the MIM capacitors over the transistors would shrink it.
+The model of the pixel, the frame sequencer and its flow are not built, so the dynamic range and false-event figures are not measured. S1's full scale spreads by a factor of four over the corners, with FD's capacitance and the 70 C dark pedestal, and at ff_hot a single VSAT leaves only about 2 fC of light in S1 above darkness. At the crossing of the fast process with high resistors and capacitors, 70 C and high supplies, S1 bends at about 5 fC, just before it reaches VSAT, so S1 loses linearity in its last half femtocoulomb there (doc/crossings.md, listed as open). The frame benches cap the time step, because a latch flipped under a 0.2 us step at ss_cold (see the design notes). The core is drawn at 3800 um2 in two rows of transistors beside its capacitors, which sets the 75 um pitch; placing the MIM capacitors over the transistors would shrink it.
