@@ -64,7 +64,7 @@ make mc           # test mode and the frame sequence over ten mismatch seeds, in
 make plots        # the datasheet plots
 ```
 
-`make test` is what CI runs (`.ci/run`). It took 20 minutes on 8 cores, with other runs sharing them.
+`make test` is what CI runs (`.ci/run`). It took 17 minutes on 8 cores in a clean clone.
 
 ## Tools
 
