@@ -6,6 +6,8 @@
 # command that made it.
 #   corner_table.tcl VALUES OUTPUT TITLE COMMAND
 
+package require csv
+
 set ::program corner_table
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 
@@ -20,7 +22,8 @@ proc read_values {path} {
     set values [dict create]
     set units [dict create]
     foreach line [lrange $lines 1 end] {
-        set fields [split $line ","]
+        # signoff quotes a place that holds a comma, as in "tt, sigma of 30 samples"
+        set fields [csv::split $line]
         if {[llength $fields] != 5} { fail "not five fields in $path: $line" }
         lassign $fields figure place value unit netlist
         if {$figure eq "" || $place eq ""} { fail "empty row or place in $path: $line" }

@@ -34,6 +34,11 @@ test command "the table names the command that made it" -body {
     regexp {make x} $text
 } -result 1
 
+test quoted-place "a quoted place with a comma in it stays one column" -body {
+    lassign [run_table quoted.csv] status text
+    list $status [regexp {\| Row \| Unit \| tt, sigma of 30 samples \|} $text] [regexp {\| offset \| mV \| 0.56 \|} $text]
+} -result {0 1 1}
+
 test not-a-number "a nan value fails" -body {
     lindex [run_table nan.csv] 0
 } -result 1
