@@ -31,9 +31,8 @@ run
 * settling: change over the last 0.5 us before SMP1 opens and before STB_UP
 let sf1_worst = -1
 let buf_worst = -1
-let vbn_worst = -1
-let vbp_worst = -1
-let vcasn_worst = -1
+* worst swings of VBN, VBP and VCASN
+let swing_worst = vector(3) * 0 - 1
 let vbp_store_worst = -1
 let measured = 0
 let k = 2
@@ -72,32 +71,25 @@ while k < 5
   end
 
   * bias lines against their level just before the frame
-  let rest = -1
-  let low = -1
-  let high = -1
-  meas tran rest find v(xtb.vbn) at=$&idle
-  meas tran low min v(xtb.vbn) from=$&tf to=$&wake_end
-  meas tran high max v(xtb.vbn) from=$&tf to=$&wake_end
-  let vbn_worst = max(vbn_worst, max(abs(rest - low), abs(high - rest)) * 1000)
-  let rest = -1
-  let low = -1
-  let high = -1
-  meas tran rest find v(xtb.vbp) at=$&idle
-  meas tran low min v(xtb.vbp) from=$&tf to=$&wake_end
-  meas tran high max v(xtb.vbp) from=$&tf to=$&wake_end
-  let vbp_worst = max(vbp_worst, max(abs(rest - low), abs(high - rest)) * 1000)
-  let rest = -1
-  let low = -1
-  let high = -1
-  meas tran rest find v(xtb.vcasn) at=$&idle
-  meas tran low min v(xtb.vcasn) from=$&tf to=$&wake_end
-  meas tran high max v(xtb.vcasn) from=$&tf to=$&wake_end
-  let vcasn_worst = max(vcasn_worst, max(abs(rest - low), abs(high - rest)) * 1000)
+  let j = 0
+  foreach line vbn vbp vcasn
+    let rest = -1
+    let low = -1
+    let high = -1
+    meas tran rest find v(xtb.$line) at=$&idle
+    meas tran low min v(xtb.$line) from=$&tf to=$&wake_end
+    meas tran high max v(xtb.$line) from=$&tf to=$&wake_end
+    let swing_worst[j] = max(swing_worst[j], max(abs(rest - low), abs(high - rest)) * 1000)
+    let j = j + 1
+  end
   let k = k + 1
 end
 
 * report only when every frame was measured
 if measured = 3 & vbp_store_worst >= 0
+  let vbn_worst = swing_worst[0]
+  let vbp_worst = swing_worst[1]
+  let vcasn_worst = swing_worst[2]
   echo "settling: worst bias line excursions $&vbn_worst, $&vbp_worst and $&vcasn_worst mV (VBN, VBP, VCASN)"
   echo "sf1_settle_mv = $&sf1_worst"
   echo "buf_settle_mv = $&buf_worst"
