@@ -7,10 +7,10 @@
 .param vtxl=0.9 vtxh=2.4
 * steady analog lines
 * VSAT puts S1's switch point at about 9 fC at ss_cold, under its full well
-* of about 10 fC, and 2.2 fC above the dark pedestal at ff_hot
+* of about 10 fC, and 2 fC above the dark pedestal at ff_hot
 .param vsat_level=1.93
 * anti-blooming clamp gate on FD
-* The clamp holds a saturated FD near 0.9 V (ss_cold) to 1.1 V (ff_hot).
+* The clamp holds a saturated FD near 0.93 V (ss_cold) to 1.14 V (ff_hot).
 * Higher, it would catch FD's dip during S1's read near S2's full scale and
 * add charge that S2 then misses.
 .param vab_level=1.8

@@ -60,8 +60,8 @@ CLR only forces the memory selection to S1 and clears no latch.
 |---|---|---|
 | VRST | 2.6 V, 1.0 V during the flush | FD and CS reset level |
 | VTXL, VTXH | 0.9 V, 2.4 V | TX barrier during integration, and transfer |
-| VSAT | 1.93 V | S1's switch point, 9.1 fC at ss_cold and 2.3 fC of light above a 2.8 fC dark pedestal at ff_hot |
-| VAB | 1.8 V | anti-blooming clamp gate, holds a saturated FD at 0.9 to 1.1 V |
+| VSAT | 1.93 V | S1's switch point, 9.1 fC at ss_cold and 2.0 fC of light above the dark pedestal at ff_hot |
+| VAB | 1.8 V | anti-blooming clamp gate, holds FD at 0.93 to 1.14 V under 200 fC |
 | VTH steps | 12.4 mV for the event threshold, 20.6 mV for the hysteresis | REF carries about 3 fF beside CREF |
 | IREF | 0.3 uA | the column masters run at four times IREF in four copies of the pixel device, so each pixel sink and source carries 0.3 uA (the amplifier's source 0.45 uA) |
 | TP step | 0.136 V | 25 mV at BUF at tt (23 to 26 mV over the corners) |
@@ -96,7 +96,7 @@ Times are from the start of the frame, at 1000 frames a second. Lines not listed
 
 The pixel is built for a column of 120 rows (a 160 x 120 array) at a 75 um pitch, 9 mm of column. The pitch comes from the drawn core, 72.9 x 52.1 um, with the front end, the memory and the latches beside it, about 5000 um2 a pixel. Every pixel runs the frame at the same time, so all 120 pixels of a column wake together on the shared lines.
 
-The column bias (fujev_bias) runs all the time. VBN and VBP come from masters at 1.2 uA and VCASN from a 0.3 uA leg, and every pixel keeps the gates of its current sources on these lines and gates its own currents. When the whole column wakes, VBN moves by up to 122 mV, VBP by up to 51 mV and VCASN by up to 45 mV, and each is back before it matters: the sampled S1 moves by at most 0.003 mV in the last 0.5 us before SMP1 opens, BUF by at most 0.012 mV in the last 0.5 us before STB_UP, and VBP differs by at most 0.11 mV between STB_UP and the store (settling bench, every corner). V* follows VBP about one for one, which is why VBP is held that closely.
+The column bias (fujev_bias) runs all the time. VBN and VBP come from masters at 1.2 uA and VCASN from a 0.3 uA leg, and every pixel keeps the gates of its current sources on these lines and gates its own currents. When the whole column wakes, VBN moves by up to 122 mV, VBP by up to 51 mV and VCASN by up to 45 mV, and each is back before it matters: the sampled S1 moves by at most 0.003 mV in the last 0.5 us before SMP1 opens, BUF by at most 0.012 mV in the last 0.5 us before STB_UP, and VBP differs by at most 0.11 mV between STB_UP and the store (settling bench at every corner, in the run named under Measured figures). The levels above come from the same run's fullscale bench. V* follows VBP about one for one, which is why VBP is held that closely.
 
 The pixel's power counts one 120th of the column's bias (9.2 uW a column) and of the charge of the control lines and levels (0.03 uW).
 

@@ -1,12 +1,12 @@
 # Design notes
 
-These notes record where the pixel differs from its plan, and why, and how the benches are run. The block files carry the same reasons beside the devices.
+These notes record where the pixel differs from its plan, and why, and how the benches are run. The block files carry the same reasons beside the devices. Figures in the table come from the run named in the README's results table (schematic blocks with the extracted core).
 
 ## Departures from the plan
 
 | Item | Plan | As built | Reason |
 |---|---|---|---|
-| Amplifier | PMOS input on VDDH, V* about 2.3 V | NMOS input over a diode of its own size, NMOS cascode on VCASN, PMOS source on VBP; V* is two NMOS gate-source voltages above VSS, 1.86 V (tt), 2.03 V (ss_cold), 1.66 V (ff_hot) | A PMOS input refers V* to its supply. On VDDH a 7 mV step between frames gave an event in every pixel (case S1 of the design review), and a separate steady line needed a regulator of its own (R19). Referred to VSS, V* follows no supply, and the diode lifts it into the comparator's input range |
+| Amplifier | PMOS input on VDDH, V* about 2.3 V | NMOS input over a diode of its own size, NMOS cascode on VCASN, PMOS source on VBP; V* is two NMOS gate-source voltages above VSS, 1.89 V (tt), 2.06 V (ss_cold), 1.70 V (ff_hot) | A PMOS input refers V* to its supply. On VDDH a 7 mV step between frames gave an event in every pixel (case S1 of the design review), and a separate steady line needed a regulator of its own (R19). Referred to VSS, V* follows no supply, and the diode lifts it into the comparator's input range |
 | Amplifier load | wire and comparator gate | a 100 fF MIM on OUT | Over OUT's whole bandwidth the memory buffer and the amplifier gave 1.66 mV of frame-difference noise (R18) |
 | Current sources | gated at their gates | gates on the bias lines at all times, each gated in its own current, with dummies that cancel the residual wake-up charge | At every wake-up a whole column pulled its gates from a rail onto the shared lines, picocoulombs that the masters could not restore before the strobes (R14) |
 | Column masters | gated with ENFE and ENRD, 0.3 uA | always on; VBN and VBP at 1.2 uA in four copies of the pixel device, VCASN at 0.3 uA | Gated masters woke too slowly for a loaded column. At four times the current they restore VBP within 0.25 mV by STB_UP |
@@ -18,8 +18,8 @@ These notes record where the pixel differs from its plan, and why, and how the b
 | Comparator input select | PMOS | CMOS | A PMOS with its well on VDDH lacks gate drive at BUF's low end of 1.2 V |
 | Comparator inverter | AC-coupled, auto-zeroed | the same, with a PMOS header off while ENRD is low | The idle OTA output left the inverter near its trip point, drawing 0.6 uA all frame |
 | Memory selection | by GAIN and GAIN_PREV | SEL2 = not CLR and (GAIN if STORE, else GAIN_PREV), with CLR held high through SAT | The selection must not follow GAIN while a SAT strobe is writing it, or BUF would move during the strobe |
-| VSAT | 0.35 V below dark BUF | 1.93 V | S1's switch point sits at 9.1 fC at ss_cold, under the point where S1 bends, and leaves 2.2 fC of light above the dark charge at ff_hot. A fixed level cannot give ff_hot more, because S1's gain is 54 mV/fC at ss_cold and 83 mV/fC at ff_hot |
-| Anti-blooming | none | an NMOS clamp from the reset line to FD, gate on VAB at 1.8 V | Light beyond S2's full scale took FD and the photodiode below the range in which the chain settles, and the decided and stored BUF differed (R17). The clamp holds a saturated FD near 0.9 V (ss_cold) to 1.1 V (ff_hot) |
+| VSAT | 0.35 V below dark BUF | 1.93 V | S1's switch point sits at 9.1 fC at ss_cold, under the point where S1 bends, and leaves 2.0 fC of light above the dark charge at ff_hot. A fixed level cannot give ff_hot more, because S1's gain is 54 mV/fC at ss_cold and 83 mV/fC at ff_hot |
+| Anti-blooming | none | an NMOS clamp from the reset line to FD, gate on VAB at 1.8 V | Light beyond S2's full scale took FD and the photodiode below the range in which the chain settles, and the decided and stored BUF differed (R17). Under 200 fC the clamp holds FD at 0.93 V (ss_cold) to 1.14 V (ff_hot) |
 | Sampling switches | minimum | l=1 | With SF1OUT parked at VDDH, a saturated sample near VSS leaked 127 pA through a 0.5 um switch at ff_hot |
 
 ## Simulator settings
