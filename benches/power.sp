@@ -15,7 +15,9 @@ XTB pd tp up dn gain gain_prev vddh vdd 0 fujev_testbed tframe={tframe} t0={t0}
 
 .csparam frame_length={tframe} frame_start={t0} rows={column_rows}
 
-.tran 50n {t0+2*tframe}
+* The step is capped at 0.2 us, which gave the same power at tt as a 50 ns
+* cap in 40% of the time.
+.tran 50n {t0+2*tframe} 0 0.2u
 .save v(vddh) v(vdd) i(vddh) i(vdd) i(v.xtb.vcolumn) v(xtb.vsatsrc) i(v.xtb.vsat)
 + v(xtb.vab) i(v.xtb.vab)
 + v(xtb.xdrv.txd) i(v.xtb.xdrv.vtxd) v(xtb.xdrv.rs) i(v.xtb.xdrv.vrs)
