@@ -18,7 +18,7 @@ VSAT vsat_src 0 {vsat_level}
 RSAT vsat_src vsat 1k
 
 * frame sequence
-XDRV tx rst rst_n ovf ovf_n vrst enfe enrd smp1 smp2 phi1_n vth sat sat_n
+XDRV tx rst ovf vrst enfe enrd smp1 smp2 phi1_n vth sat sat_n
 + load_n az az_n azi_n stb_up stb_dn stb_sata stb_satb cpy store clr
 + fujev_drive tframe={tframe} t0={t0}
 

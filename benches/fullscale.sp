@@ -32,7 +32,7 @@ VSAT vsat 0 PWL(0 {vddh-0.1} {tlast} {vddh-0.1} {tlast+20n} {vsat_level})
 XCOL vbn vbp vcasn vddh 0 fujev_column
 
 * frame drive
-XDRV tx rst rst_n ovf ovf_n vrst enfe enrd smp1 smp2 phi1_n vth sat sat_n load_n
+XDRV tx rst ovf vrst enfe enrd smp1 smp2 phi1_n vth sat sat_n load_n
 + az az_n azi_n stb_up stb_dn stb_sata stb_satb cpy store clr fujev_drive
 + tframe={tframe} t0={tstart}
 
@@ -65,7 +65,7 @@ IL23 light 0 PULSE(0 {q23/tint} {tstart+23*tframe+tlight} 20n 20n {tint-20n} 1)
 IL24 light 0 PULSE(0 {q24/tint} {tstart+24*tframe+tlight} 20n 20n {tint-20n} 1)
 
 * pixel
-XPIX pd tx rst rst_n ovf ovf_n tp vrst vab smp1 smp2 enfe enrd phi1_n vsat vth sat
+XPIX pd tx rst ovf tp vrst vab smp1 smp2 enfe enrd phi1_n vsat vth sat
 + sat_n load_n az az_n azi_n stb_up stb_dn stb_sata stb_satb cpy store clr
 + up dn gain gain_prev vbn vbp vcasn vddh vdd 0 fujev_pixel
 

@@ -100,6 +100,7 @@ module fujev_pixel_model (
   real ref_held = 0.0;
   real vth_held = 0.0;
   real t_ref = 0.0;
+  real t_ovf_open = -1.0;
   logic [4:0] last_conflicts = '0;
 
   logic last_tx_transfer = 1'b0, last_rst = 1'b0, last_ovf = 1'b0, last_tp = 1'b0;
@@ -320,6 +321,15 @@ module fujev_pixel_model (
     if (conflicts[1] && !last_conflicts[1]) protocol_error("REF loaded from VSAT during AZ");
     if (conflicts[0]) protocol_error("VTH stepped during STORE");
     last_conflicts = conflicts;
+
+    // A transfer that starts within a cycle of OVF opening can lead it on
+    // the array's lines and spill S1's charge into CS.
+    if (last_ovf && !ovf) begin
+      t_ovf_open = now();
+      if (tx_transfer) protocol_error("OVF opened during a transfer");
+    end
+    if (tx_transfer && !last_tx_transfer && !ovf && t_ovf_open >= 0.0 && now() - t_ovf_open < 99e-9)
+      protocol_error("TX transfer started within a cycle of OVF opening");
 
     // move the photodiode's charge as the transfer ends; with RST on this
     // resets the photodiode, or floods it if the flush is still on

@@ -63,8 +63,10 @@ module fujev_sequencer (
 
     logic transfer_next;
 
+    // The first transfer starts one cycle after OVF opens, so a TX edge that
+    // leads OVF's cannot spill S1's charge into CS.
     always_comb begin
-        transfer_next = (!test_frame && during(14'd0, 14'd20))
+        transfer_next = (!test_frame && during(14'd1, 14'd20))
                      || during(14'd50, 14'd60)
                      || during(14'd95, 14'd106);
     end

@@ -39,6 +39,7 @@ module model_tb;
     at(0.0);
     ovf = 1'b0;
     enfe = 1'b1;
+    at(0.1);
     if (!test_mode) begin
       tx_barrier = 1'b0;
       tx_transfer = 1'b1;

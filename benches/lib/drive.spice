@@ -2,13 +2,15 @@
 * Every line repeats each frame of length tframe from t0. Each source sits
 * behind 1 kOhm with 20 ns edges. transfer=0 leaves out the transfer at the
 * start of the frame, as test mode does.
-.subckt fujev_drive TX RST RST_N OVF OVF_N VRST ENFE ENRD SMP1 SMP2
+.subckt fujev_drive TX RST OVF VRST ENFE ENRD SMP1 SMP2
 + PHI1_N VTH SAT SAT_N LOAD_N AZ AZ_N AZI_N
 + STB_UP STB_DN STB_SATA STB_SATB CPY STORE CLR
 + tframe=1m t0=2u transfer=1
 
 * transfer gate, three levels
-VTXD txd 0 PWL(0 {vtxl} 20n {vtxl+transfer*(vtxh-vtxl)} 2.02u {vtxl+transfer*(vtxh-vtxl)}
+* The first transfer rises one 0.1 us cycle after OVF opens, so a TX that
+* leads its driver cannot spill S1's charge into CS.
+VTXD txd 0 PWL(0 {vtxl} 0.1u {vtxl} 0.12u {vtxl+transfer*(vtxh-vtxl)} 2.02u {vtxl+transfer*(vtxh-vtxl)}
 + 2.04u {vtxl} 5u {vtxl} 5.02u {vtxh} 6.02u {vtxh} 6.04u {vtxl} 9.5u {vtxl}
 + 9.52u {vtxh} 10.62u {vtxh} 10.64u {vtxl} {tframe} {vtxl}) r=0 td={t0}
 RTX txd TX 1k
@@ -16,12 +18,8 @@ RTX txd TX 1k
 * reset and overflow
 VRS rs 0 PULSE(0 {vddh} {t0+9.5u} 20n 20n 2u {tframe})
 RRS rs RST 1k
-VRSN rsn 0 PULSE({vddh} 0 {t0+9.5u} 20n 20n 2u {tframe})
-RRSN rsn RST_N 1k
 VOV ov 0 PULSE({vddh} 0 {t0} 20n 20n 5u {tframe})
 ROV ov OVF 1k
-VOVN ovn 0 PULSE(0 {vddh} {t0} 20n 20n 5u {tframe})
-ROVN ovn OVF_N 1k
 VRL rl 0 PULSE({vrst_level} {vflush_level} {t0+9.5u} 20n 20n 1u {tframe})
 RRL rl VRST 1k
 

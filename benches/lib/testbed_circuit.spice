@@ -12,12 +12,12 @@ VCOLUMN vddhc VDDH 0
 XCOL vbn vbp vcasn vddhc VSS fujev_column
 
 * frame drive
-XDRV tx rst rst_n ovf ovf_n vrst ENFE ENRD smp1 smp2 phi1_n vth sat sat_n load_n
+XDRV tx rst ovf vrst ENFE ENRD smp1 smp2 phi1_n vth sat sat_n load_n
 + az az_n azi_n stb_up stb_dn stb_sata stb_satb cpy store clr fujev_drive
 + tframe={tframe} t0={t0} transfer={transfer}
 
 * pixel
-XPIX PD tx rst rst_n ovf ovf_n TP vrst vab smp1 smp2 ENFE ENRD phi1_n vsat vth sat
+XPIX PD tx rst ovf TP vrst vab smp1 smp2 ENFE ENRD phi1_n vsat vth sat
 + sat_n load_n az az_n azi_n stb_up stb_dn stb_sata stb_satb cpy store clr
 + UP DN GAIN GAIN_PREV vbn vbp vcasn VDDH VDD VSS fujev_pixel
 
@@ -25,7 +25,7 @@ XPIX PD tx rst rst_n ovf ovf_n TP vrst vab smp1 smp2 ENFE ENRD phi1_n vsat vth s
 EVDDHL vddhl VSS VDDH VSS 1
 EVDDL vddl VSS VDD VSS 1
 XPDL VSS pdl sky130_fd_pr__photodiode area=16 perim=16 m={column_rows-1}
-XLOAD pdl tx rst rst_n ovf ovf_n TP vrst vab smp1 smp2 ENFE ENRD phi1_n vsat vth
+XLOAD pdl tx rst ovf TP vrst vab smp1 smp2 ENFE ENRD phi1_n vsat vth
 + sat sat_n load_n az az_n azi_n stb_up stb_dn stb_sata stb_satb cpy store clr
 + upl dnl gainl prevl vbn vbp vcasn vddhl vddl VSS fujev_pixel_load
 

@@ -13,7 +13,7 @@ VTP tp 0 0
 
 * column bias and frame drive
 XCOL vbn vbp vcasn vddh 0 fujev_column
-XDRV tx rst rst_n ovf ovf_n vrst enfe enrd smp1 smp2 phi1_n vth sat sat_n load_n
+XDRV tx rst ovf vrst enfe enrd smp1 smp2 phi1_n vth sat sat_n load_n
 + az az_n azi_n stb_up stb_dn stb_sata stb_satb cpy store clr fujev_drive
 + tframe={tframe} t0={t0}
 
@@ -23,7 +23,7 @@ VLIGHT pd light 0
 
 * front end, memory and core as in the pixel, with the memory selection
 * driven: S1 until 30 us, then S2 to the end of the read
-XFE pd tx rst rst_n ovf ovf_n tp enfe vrst vab vbn sf1out vddh vdd 0 fujev_frontend
+XFE pd tx rst ovf tp enfe vrst vab vbn sf1out vddh vdd 0 fujev_frontend
 XMEM sf1out smp1 smp2 sel1 sel2 enrd vbp buf vddh 0 fujev_memory
 XCORE buf out phi1_n enrd vbn vbp vcasn vsat vth sat sat_n load_n az az_n
 + azi_n cmp vddh vdd 0 fujev_core

@@ -13,7 +13,7 @@ VSAT vsat_src 0 {vsat_level}
 RSAT vsat_src vsat 1k
 
 * frame sequence
-XDRV tx rst rst_n ovf ovf_n vrst enfe enrd smp1 smp2 phi1_n vth sat sat_n
+XDRV tx rst ovf vrst enfe enrd smp1 smp2 phi1_n vth sat sat_n
 + load_n az az_n azi_n stb_up stb_dn stb_sata stb_satb cpy store clr
 + fujev_drive tframe={tframe} t0={t0}
 
@@ -22,7 +22,7 @@ XCOL vbn vbp vcasn vddh 0 fujev_column
 VAB vab 0 {vab_level}
 VTP tp 0 0
 XPDL 0 pdl sky130_fd_pr__photodiode area=16 perim=16 m={column_rows-1}
-XLOAD pdl tx rst rst_n ovf ovf_n tp vrst vab smp1 smp2 enfe enrd phi1_n vsat vth
+XLOAD pdl tx rst ovf tp vrst vab smp1 smp2 enfe enrd phi1_n vsat vth
 + sat sat_n load_n az az_n azi_n stb_up stb_dn stb_sata stb_satb cpy store clr
 + upl dnl gainl prevl vbn vbp vcasn vddh vdd 0 fujev_pixel_load
 .ic v(xload.xlat.um)=0 v(xload.xlat.dm)=0 v(xload.xlat.gm)=0 v(xload.xlat.pm)=0
