@@ -69,6 +69,7 @@ module fujev_pixel_model (
   real sf2_noise = 0.00026173;    // SF2 at one read of BUF, rms (V)
   real amp_noise = 0.00039334;    // amplifier at OUT in the decision, rms (V)
   integer seed = 1;
+  integer shot_seed = 2;          // photon and dark shot noise, drawn apart
 
   // REF's kick from the comparator's output and OUT's coupling, against
   // OUT's move from its level as AZ opened (V against V)
@@ -81,6 +82,7 @@ module fujev_pixel_model (
   int protocol_errors = 0;
 
   localparam real BOLTZMANN = 1.380649e-23;
+  localparam real ELECTRON = 1.602176634e-19;
 
   // state
   real t_last = 0.0;
@@ -178,6 +180,7 @@ module fujev_pixel_model (
     else if (name == "sf2_noise") sf2_noise = value;
     else if (name == "amp_noise") amp_noise = value;
     else if (name == "seed") seed = integer'(value);
+    else if (name == "shot_seed") shot_seed = integer'(value);
     else if (name == "kick_points") kick_points = int'(value);
     else if ($sscanf(name, "kick_u_%d", index) == 1 && index >= 0 && index < 16) kick_u[index] = value;
     else if ($sscanf(name, "kick_v_%d", index) == 1 && index >= 0 && index < 16) kick_v[index] = value;
@@ -197,6 +200,16 @@ module fujev_pixel_model (
     u1 = (real'($random(seed) & 32'h7fffffff) + 1.0) / 2147483649.0;
     u2 = real'($random(seed) & 32'h7fffffff) / 2147483648.0;
     return sigma * $sqrt(-2.0 * $ln(u1)) * $cos(6.283185307179586 * u2);
+  endfunction
+
+  // Shot noise of a collected charge, a Gaussian of variance q Q. Its own
+  // seed keeps the circuit's draws unchanged by the light.
+  function automatic real shot(input real charge);
+    real u1, u2;
+    if (noise_on == 0.0 || charge <= 0.0) return 0.0;
+    u1 = (real'($random(shot_seed) & 32'h7fffffff) + 1.0) / 2147483649.0;
+    u2 = real'($random(shot_seed) & 32'h7fffffff) / 2147483648.0;
+    return $sqrt(ELECTRON * charge) * $sqrt(-2.0 * $ln(u1)) * $cos(6.283185307179586 * u2);
   endfunction
 
   task automatic protocol_error(input string what);
@@ -277,8 +290,9 @@ module fujev_pixel_model (
   // they stood over the interval
   task automatic advance(input logic transfer_on, input logic ovf_on, input logic rst_on);
     real t = now();
-    real excess, limit;
-    q_pd += (current + dark_current) * (t - t_last);
+    real collected, excess, limit;
+    collected = (current + dark_current) * (t - t_last);
+    q_pd += collected + shot(collected);
     t_last = t;
     if (!transfer_on && q_pd > full_well) begin
       excess = q_pd - full_well;

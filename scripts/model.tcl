@@ -9,6 +9,7 @@ source [file join $here model_measure.tcl]
 set offset_samples 10
 set draws 300
 set discard 2
+set static_frames 2000
 
 foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER SIGNOFF_TEMP} {
     if {![info exists ::env($name)] || $::env($name) eq ""} { fail "$name is not set" }
@@ -206,6 +207,21 @@ if {[catch {
     if {[llength $offsets] > 0} { set offset_sigma [expr {[sample_sigma $offsets] * 1e-3}] }
     set run [exec vvp -n $tb +fujev_model_params=[file join $work model_params.txt] \
         +draws=$draws +offset_sigma=$offset_sigma +seed=1 2>@1]
+
+    # threshold margin at static light, with photon and dark shot noise
+    set threshold [expr {[dict get $values vth_coupling] * [dict get $values vth_step] * 1e3}]
+    set margins {}
+    set seed 1
+    foreach {level charge} [model_static_levels $window [dict get $frontend s2_fullscale]] {
+        puts "model: static frames at $level"
+        flush stdout
+        set static [exec vvp -n $tb +fujev_model_params=[file join $work model_params.txt] \
+            +static=[expr {$charge * 1e15}] +frames=$static_frames +seed=[incr seed] 2>@1]
+        if {![regexp {protocol_errors 0} $static]} { error "the model reported protocol errors at $level" }
+        set margin [model_margin [model_decisions $static] $threshold]
+        dict set margin light $charge
+        lappend margins $level $margin
+    }
 } message]} {
     fail $message
 }
@@ -218,7 +234,7 @@ if {![regexp {protocol_errors 0} $run]} { fail "the model reported protocol erro
 set events 0
 set reads {}
 foreach line [split $run "\n"] {
-    if {![regexp {^frame \d+ fd_out_mv \S+ buf_v (\S+) up (\d) dn (\d) gain (\d) gain_prev (\d)$} $line -> read up dn gain prev]} {
+    if {![regexp {^frame \d+ fd_out_mv \S+ buf_v (\S+) up (\d) dn (\d) gain (\d) gain_prev (\d) } $line -> read up dn gain prev]} {
         continue
     }
     lappend reads $read
@@ -244,6 +260,19 @@ if {[llength $offsets] > 0} {
     puts "model: false events are drawn at tt alone, where the offset samples run"
 }
 puts "s1_fullscale_fc = [format %.3f [expr {$window * 1e15}]]"
+
+# threshold margins, each over its own static frames
+puts "model: threshold [format %.2f $threshold] mV at REF, $static_frames static frames a level, shot noise of both frames"
+puts "model: level      light (fC)  mean (mV)  sigma (mV)  UP margin  DN margin"
+dict for {level margin} $margins {
+    puts [format "model: %-9s  %10.2f  %9.3f  %10.3f  %9.2f  %9.2f" $level [expr {[dict get $margin light] * 1e15}] \
+        [dict get $margin mean] [dict get $margin sigma] [dict get $margin up] [dict get $margin down]]
+    puts "margin_${level}_sigma = [format %.2f [dict get $margin margin]]"
+}
+set worst [model_worst_level $margins]
+puts "model: smallest margin at $worst"
+puts "threshold_margin_sigma = [format %.2f [dict get $margins $worst margin]]"
+puts "false_event_rate = [format %.3g [dict get $margins $worst rate]]"
 puts "s2_fullscale_fc = [format %.2f [expr {[dict get $frontend s2_fullscale] * 1e15}]]"
 puts "s1_gain_mv_per_fc = [format %.3f [expr {[dict get $frontend s1_gain] * 1e-12}]]"
 puts "s2_gain_mv_per_fc = [format %.4f [expr {[dict get $frontend s2_gain] * 1e-12}]]"

@@ -404,3 +404,60 @@ proc model_offset_sample {text} {
     }
     return $value
 }
+
+# Static light levels for the threshold margin, in C: darkness, the middle
+# and top of S1's window, the change to S2 and the middle of S2
+proc model_static_levels {window s2_fullscale} {
+    if {$window <= 0 || $s2_fullscale <= [model_bright $window]} { error "S1's window or S2's full scale is out of order" }
+    return [list dark 0.0 s1_middle [expr {0.5 * $window}] s1_top [expr {0.9 * $window}] \
+        s2_bottom [model_bright $window] s2_middle [expr {0.5 * $s2_fullscale}]]
+}
+
+# Decision values (mV) of a static run, one a frame in order
+proc model_decisions {text} {
+    set values {}
+    foreach line [split $text "\n"] {
+        if {![string match "frame *" $line]} { continue }
+        if {![regexp {^frame (\d+) .* decision_mv (\S+)$} $line -> index value] || ![is_number $value]} {
+            error "garbled static line: $line"
+        }
+        if {$index != [llength $values]} { error "static frame $index out of order" }
+        lappend values $value
+    }
+    if {[llength $values] < 2} { error "a static run needs two or more frames" }
+    return $values
+}
+
+# False events a frame for a Gaussian decision with these margins (sigma)
+proc model_false_rate {up down} {
+    package require math::special
+    set rate 0.0
+    foreach margin [list $up $down] {
+        set rate [expr {$rate + 0.5 * [math::special::erfc [expr {$margin / sqrt(2.0)}]]}]
+    }
+    return $rate
+}
+
+# Margin of the event threshold (mV at REF) over a static run's decisions:
+# mean, sigma, the UP and DN margins in sigma, the smaller, and the rate
+proc model_margin {values threshold} {
+    if {$threshold <= 0} { error "the threshold must be positive" }
+    foreach value $values { if {![is_number $value]} { error "not a number: $value" } }
+    set mean [expr {[tcl::mathop::+ {*}$values] / double([llength $values])}]
+    set sigma [sample_sigma $values]
+    if {$sigma <= 0} { error "the decisions do not vary" }
+    set up [expr {($threshold - $mean) / $sigma}]
+    set down [expr {($threshold + $mean) / $sigma}]
+    return [dict create mean $mean sigma $sigma up $up down $down \
+        margin [expr {min($up, $down)}] rate [model_false_rate $up $down]]
+}
+
+# Name of the level with the smallest margin, from name margin-dict pairs
+proc model_worst_level {margins} {
+    if {[llength $margins] == 0 || [llength $margins] % 2} { error "no margins to compare" }
+    set worst ""
+    foreach {name margin} $margins {
+        if {$worst eq "" || [dict get $margin margin] < [dict get $margins $worst margin]} { set worst $name }
+    }
+    return $worst
+}

@@ -27,6 +27,7 @@ module model_tb;
   real frame_start_us = 2.0;
   integer draw_state = 1;
   real buf_decided;
+  real decision;
 
   // go to a time within the current frame
   task automatic at(input real time_us);
@@ -89,6 +90,7 @@ module model_tb;
     cpy = 1'b0;
     at(20.0);
     buf_decided = pixel.buf_level();
+    decision = pixel.comparator_input() - pixel.ref_level(0.0) + pixel.offset - pixel.decision_offset;
     vth_up = 1'b1;
     at(20.8);
     stb_up = 1'b1;
@@ -150,17 +152,18 @@ module model_tb;
 
   // print the frame's decision
   task automatic report(input integer index);
-    $display("frame %0d fd_out_mv %0.4f buf_v %0.5f up %0d dn %0d gain %0d gain_prev %0d",
-             index, fd_out * 1e3, buf_decided, up, dn, gain, gain_prev);
+    $display("frame %0d fd_out_mv %0.4f buf_v %0.5f up %0d dn %0d gain %0d gain_prev %0d decision_mv %0.4f",
+             index, fd_out * 1e3, buf_decided, up, dn, gain, gain_prev, decision * 1e3);
   endtask
 
   // Sequence mode: one light charge (fC) a line, read by the frame that
   // follows its integration. Draw mode: seeded offsets and noise in darkness.
+  // Static mode: noise and shot noise over a run of frames at one light.
   initial begin : run
     string path;
     integer file, count, frames, draws, draw, seed;
     real charges [0:63];
-    real value, sigma, mean;
+    real value, sigma, mean, light;
     frames = 0;
     if ($value$plusargs("light=%s", path)) begin
       file = $fopen(path, "r");
@@ -197,8 +200,19 @@ module model_tb;
           if (k == 2) report(draw);
         end
       end
+    end else if ($value$plusargs("static=%f", light)) begin
+      if (!$value$plusargs("frames=%d", frames)) frames = 100;
+      if ($value$plusargs("seed=%d", seed)) begin
+        pixel.seed = seed;
+        pixel.shot_seed = seed + 104729;
+      end
+      pixel.noise_on = 1.0;
+      for (int k = 0; k < frames + 2; k++) begin
+        frame(light, 1'b0, 1'b0);
+        if (k >= 2) report(k - 2);
+      end
     end else begin
-      $display("model_tb: give +light=FILE or +draws=N");
+      $display("model_tb: give +light=FILE, +draws=N or +static=FC");
       $fatal(1);
     end
     $display("protocol_errors %0d", pixel.protocol_errors);

@@ -169,4 +169,51 @@ test offset-sample "the offset of a sample log, with its sign, and a log without
         [catch {model_offset_sample "vos_mv = nan\n"}]
 } -result {-0.55 1 1}
 
+test static-known "mean, sigma, margins and rate of a known static run" -body {
+    set m [model_margin [model_decisions [case static_run.log]] 12.0]
+    list [format %.4f [dict get $m mean]] [format %.4f [dict get $m sigma]] \
+        [format %.3f [dict get $m up]] [format %.3f [dict get $m down]] \
+        [format %.3f [dict get $m margin]] [format %.3g [dict get $m rate]]
+} -result {3.0000 1.5811 5.692 9.487 5.692 6.27e-09}
+
+test static-sign "a negative mean moves the smaller margin to DN" -body {
+    set m [model_margin {-1 -2 -3 -4 -5} 12.0]
+    list [format %.3f [dict get $m up]] [format %.3f [dict get $m down]] [format %.3f [dict get $m margin]]
+} -result {9.487 5.692 5.692}
+
+test static-half-sigma "halving the spread doubles the margin" -body {
+    set wide [model_margin {-2 2 -2 2} 8.0]
+    set narrow [model_margin {-1 1 -1 1} 8.0]
+    format %.3f [expr {[dict get $narrow margin] / [dict get $wide margin]}]
+} -result 2.000
+
+test false-rate-known "both tails of a Gaussian at known margins" -body {
+    list [format %.4g [model_false_rate 3 3]] [format %.4g [model_false_rate 4.5 100]] \
+        [format %.4g [model_false_rate 100 4.5]]
+} -result {0.0027 3.398e-06 3.398e-06}
+
+test worst-level-orders "the smallest margin is found first, last or alone" -body {
+    set a [dict create margin 5.0]
+    set b [dict create margin 3.0]
+    set c [dict create margin 7.0]
+    list [model_worst_level [list dark $b s1_top $a s2 $c]] \
+        [model_worst_level [list dark $c s1_top $a s2 $b]] \
+        [model_worst_level [list dark $a]] [catch {model_worst_level {}}]
+} -result {dark s2 dark 1}
+
+test static-garbled "a missing, garbled or flat static run fails" -body {
+    list [catch {model_decisions [case static_garbled.log]}] \
+        [catch {model_decisions [case static_no_decision.log]}] \
+        [catch {model_decisions ""}] \
+        [catch {model_margin {2 2 2} 12.0}] \
+        [catch {model_margin {1 2 nan} 12.0}] \
+        [catch {model_margin {1 2 3} 0}]
+} -result {1 1 1 1 1 1}
+
+test static-levels "the five levels follow S1's window and S2's full scale" -body {
+    set levels [model_static_levels 7e-15 119e-15]
+    list [dict keys $levels] [lmap q [dict values $levels] {format %.2f [expr {$q * 1e15}]}] \
+        [catch {model_static_levels 0 119e-15}] [catch {model_static_levels 7e-15 5e-15}]
+} -result {{dark s1_middle s1_top s2_bottom s2_middle} {0.00 3.50 6.30 7.70 59.50} 1 1}
+
 cleanupTests
