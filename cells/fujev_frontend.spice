@@ -7,31 +7,39 @@ XTX fd TX PD VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.6 l=2 ad=0.17 as=0.17 pd=1.78 
 
 * reset transmission gate
 * minimum size keeps FD small
-XRSTN fd RST VRST VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XRSTN fd rst_late VRST VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * minimum size keeps FD small
 XRSTP fd rst_n VRST VDDH sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * overflow transmission gate
 * minimum size, settles CS within 0.2 us
-XOVFN cs OVF fd VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XOVFN cs ovf_late fd VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * minimum size, settles CS within 0.2 us
 XOVFP cs ovf_n fd VDDH sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* complements of RST and OVF
-* Each complement is made here from its own line, so the two devices of a
-* pair switch together in every pixel, a few ns apart, whatever the line
-* driver's skew. TX rises one 0.1 us cycle after OVF opens, so the
-* photodiode's charge reaches FD alone and no pair edge falls inside a
-* transfer or a sample. FD, CS and the PD therefore take the same charge
-* from each pair in every frame, and the frame difference carries none.
+* gates of the reset and overflow pairs
+* The PMOS of each pair takes its line through one inverter and the NMOS
+* through a second, so the PMOS always opens first, whatever the line's
+* driver. The NMOS's falling gate then cancels most of the PMOS's charge on
+* the node just isolated, and what FD and CS take as OVF opens they give
+* back as it closes. With the NMOS opening first, FD took three to four
+* times the charge (doc/failures/frontend-complement-order.md).
 * minimum size, drives one gate
 XRSIP rst_n RST VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * minimum size, drives one gate
 XRSIN rst_n RST VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * minimum size, drives one gate
+XRSLP rst_late rst_n VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* minimum size, drives one gate
+XRSLN rst_late rst_n VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* minimum size, drives one gate
 XOVIP ovf_n OVF VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * minimum size, drives one gate
 XOVIN ovf_n OVF VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* minimum size, drives one gate
+XOVLP ovf_late ovf_n VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* minimum size, drives one gate
+XOVLN ovf_late ovf_n VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * overflow capacitor
 * 100 fF
