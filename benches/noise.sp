@@ -51,7 +51,9 @@ VSFL sflevel 0 1.3 AC 1
 VSMPW smpweak 0 2.1
 
 * SF1 sampling onto the memory capacitor, which stands on SF1OUT as a kit MIM
-XFE1 pd1 0 hold on 0 on 0 on fdlevel vabs vbn sf1n vddh vdd 0 fujev_frontend
+* The reset and overflow pairs are open, and the anti-blooming clamp, its
+* gate at VHOLD, is the weak switch that holds FD at the reset line's level.
+XFE1 pd1 0 0 0 0 on fdlevel hold vbn sf1n vddh vdd 0 fujev_frontend
 RPD1 pd1 pdlevel 1e12 noisy=0
 XCM1 sf1n 0 sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 
