@@ -20,7 +20,7 @@ VAB vab 0 {vab_level}
 XCOL vbn vbp vcasn vddh 0 fujev_column
 
 * frame drive
-XDRV tx rst rst_n ovf ovf_n vrst enfe enrd smp1 smp2 phi1_n vth sat sat_n load_n
+XDRV tx rst ovf vrst enfe enrd smp1 smp2 phi1_n vth sat sat_n load_n
 + az az_n azi_n stb_up stb_dn stb_sata stb_satb cpy store clr fujev_drive
 + tframe={tframe} t0={t0}
 
@@ -31,7 +31,7 @@ RTP tps tp 1k
 
 * front end in darkness and the memory
 XPD pd 0 fujev_photodiode iph=0
-XFE pd tx rst rst_n ovf ovf_n tp enfe vrst vab vbn sf1out vddh vdd 0 fujev_frontend
+XFE pd tx rst ovf tp enfe vrst vab vbn sf1out vddh vdd 0 fujev_frontend
 XMEM sf1out smp1 smp2 sel1 sel2 enrd vbp buf vddh 0 fujev_memory
 
 * Select S1 for the first half of the read and S2 for the second.
