@@ -28,9 +28,10 @@ XTB pd tp up dn gain gain_prev vddh vdd 0 fujev_testbed tframe={tframe} t0={t0}
 
 .csparam frame_length={tframe} frame_start={t0} frame_count={nframe}
 
-* The step is capped at 0.1 us, because at 0.2 us a latch flipped between
-* two steps at ss_cold in the frame benches.
-.tran 20n {t0+(nframe-1)*tframe+37u} 0 0.1u
+* Gear integration with the step capped at 1 us, as in the frames bench,
+* because trapezoidal steps of 0.2 us flipped a latch at ss_cold there.
+.options method=gear
+.tran 20n {t0+(nframe-1)*tframe+37u} 0 1u
 .save v(up) v(dn) v(gain) v(gain_prev) v(vdd) v(xtb.xpix.buf) v(xtb.xpix.out)
 + v(xtb.xpix.xcore.xcmp_ref) i(vlight)
 
