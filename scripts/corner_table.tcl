@@ -3,8 +3,9 @@
 
 # Turns the values.csv that signoff sim leaves into a Markdown table with one
 # line a figure and one column a corner or sample, and writes it with the
-# command that made it.
-#   corner_table.tcl VALUES OUTPUT TITLE COMMAND
+# command that made it. Given the runs' folder as well, it lists each check
+# that a bench reported as missed and each run that stopped on an error.
+#   corner_table.tcl VALUES OUTPUT TITLE COMMAND ?RUNS?
 
 package require csv
 
@@ -37,10 +38,34 @@ proc read_values {path} {
     return [list $figures $places $values $units]
 }
 
+# Read every run's log under RUNS/BENCH/PLACE/run.log and return its missed
+# checks ("miss: reason" lines) and simulator errors, as bench, place, reason
+proc read_misses {folder} {
+    if {![file isdirectory $folder]} { fail "no runs folder $folder" }
+    set logs [lsort [glob -nocomplain -directory $folder */*/run.log]]
+    if {[llength $logs] == 0} { fail "no run.log under $folder" }
+    set misses {}
+    foreach log $logs {
+        set place [file tail [file dirname $log]]
+        set bench [file tail [file dirname [file dirname $log]]]
+        foreach line [split [read_text $log] "\n"] {
+            set line [string trim $line]
+            if {[regexp {^miss:\s*(\S.*)$} $line -> reason]} {
+                lappend misses [list $bench $place $reason]
+            } elseif {[regexp {(Error|[Ss]imulation interrupted|[Tt]imestep too small)} $line]} {
+                lappend misses [list $bench $place "stopped: $line"]
+            }
+        }
+    }
+    return $misses
+}
+
 proc main {argv} {
-    if {[llength $argv] != 4} { fail "usage: corner_table.tcl VALUES OUTPUT TITLE COMMAND" }
-    lassign $argv source target title command
+    if {[llength $argv] ni {4 5}} { fail "usage: corner_table.tcl VALUES OUTPUT TITLE COMMAND ?RUNS?" }
+    lassign $argv source target title command runs
     lassign [read_values $source] figures places values units
+    set misses {}
+    if {$runs ne ""} { set misses [read_misses $runs] }
 
     # build the table, with a dash where a figure was not made at a place
     set text "# $title\n\nThe table below was written by scripts/corner_table.tcl from the run of\n\n    $command\n\n"
@@ -57,10 +82,24 @@ proc main {argv} {
         }
         append text "| $figure | [dict get $units $figure] | [join $cells { | }] |\n"
     }
+
+    # list the missed checks, which explain a dash or a figure left out
+    if {$runs ne ""} {
+        append text "\n## Checks that missed\n\n"
+        if {[llength $misses] == 0} {
+            append text "Every run's own checks held.\n"
+        } else {
+            append text "| Bench | Place | Reason |\n|---|---|---|\n"
+            foreach miss $misses {
+                lassign $miss bench place reason
+                append text "| $bench | $place | [string map {| /} $reason] |\n"
+            }
+        }
+    }
     set handle [open $target w]
     puts -nonewline $handle $text
     close $handle
-    puts "corner_table: [llength $figures] rows at [llength $places] places written to $target"
+    puts "corner_table: [llength $figures] rows at [llength $places] places and [llength $misses] missed checks written to $target"
 }
 
 if {[info exists argv0] && [file tail $argv0] eq [file tail [info script]]} {

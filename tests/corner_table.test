@@ -7,12 +7,15 @@ set script [file join $root scripts corner_table.tcl]
 set cases [file join $root tests cases table]
 set output [file join [tcltest::temporaryDirectory] table.md]
 
-# Run the table on one case and return its exit status and the table
-proc run_table {name} {
+# Run the table on one case, with a runs folder if given, and return its exit
+# status and the table
+proc run_table {name {runs ""}} {
     global script cases output
     file delete $output
     set status 0
-    if {[catch {exec tclsh $script [file join $cases $name] $output Title "make x" 2>@1} message]} {
+    set arguments [list [file join $cases $name] $output Title "make x"]
+    if {$runs ne ""} { lappend arguments [file join $cases $runs] }
+    if {[catch {exec tclsh $script {*}$arguments 2>@1} message]} {
         set status 1
     }
     set text ""
@@ -53,6 +56,27 @@ test wrong-header "another header fails" -body {
 
 test missing "a missing file fails" -body {
     lindex [run_table absent.csv] 0
+} -result 1
+
+test misses "each missed check and each stopped run is listed under its bench and place" -body {
+    lassign [run_table two.csv runs_missed] status text
+    list $status \
+        [regexp {\| fullscale \| fs_hot_high \| S1 is below the loaded REF in darkness \|\n\| fullscale \| fs_hot_high \| S1 never crossed the loaded REF \|} $text] \
+        [regexp {\| drift \| fs_hot_high \| stopped: [^|]*[Tt]imestep too small} $text] \
+        [regexp {\| fullscale \| tt \|} $text]
+} -result {0 1 1 0}
+
+test no-misses "runs whose checks held give no list" -body {
+    lassign [run_table two.csv runs_clean] status text
+    list $status [regexp {Every run's own checks held} $text] [regexp {\| Bench \| Place \|} $text]
+} -result {0 1 0}
+
+test no-runs-folder "a runs folder that is missing fails" -body {
+    lindex [run_table two.csv runs_absent] 0
+} -result 1
+
+test no-run-logs "a runs folder without a run.log fails" -body {
+    lindex [run_table two.csv runs_empty] 0
 } -result 1
 
 cleanupTests
