@@ -12,7 +12,7 @@ PIXEL_CELLS := cells/fujev_frontend.spice cells/fujev_memory.spice \
   cells/fujev_core.spice cells/fujev_latches.spice cells/fujev_pixel.spice
 
 .PHONY: sim test check-scripts signoff offset-stats pending clean column-load crossings mc
-CROSSING_CORNERS := ss_cold_high,ff_hot_low,ss_hot_low,ff_rc_high,ss_rc_low
+CROSSING_CORNERS := ss_cold_high,ff_hot_low,ss_hot_low,ff_rc_high,ss_rc_low,fs_hot_high,sf_cold_low
 CROSSING_BENCHES := fd_gain sub_loop cmp_loop drift settling test_mode fullscale
 
 # Run the long scene at the typical corner and list each frame's event
@@ -44,10 +44,12 @@ build/column_load.spice: scripts/column_load.tcl $(PIXEL_CELLS)
 
 # Run each block's shortest bench once at the crossings of the ranges
 crossings: column-load
+	rm -rf build/crossings
 	-$(SIGNOFF) sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --out build/crossings
 	tclsh scripts/corner_table.tcl build/crossings/spec/values.csv doc/crossings.md \
 	  "Crossings of the ranges" \
-	  "signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS)"
+	  "signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS)" \
+	  build/crossings/spec
 	printf '\n## Rows against their limits, worst over the crossings\n\n' >> doc/crossings.md
 	cat build/crossings/spec/table.md >> doc/crossings.md
 

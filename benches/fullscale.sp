@@ -5,16 +5,19 @@
 .include benches/lib/column.spice
 .include cells/fujev_core.spice
 .include cells/fujev_pixel.spice
+.include cells/fujev_vsat.spice
 
 * Real 1 ms frames, so the photodiode's dark current is integrated in full.
 * The light is on only inside integration, so each point's charge is exactly
 * the light current's integral and the dark charge comes on top of it. The
-* last frame is dark again, to show any lag after the brightest one.
+* points are 1 fC apart up to 8 fC, where S1's window and its bend lie at the
+* hot corners. The last frame is dark again, to show any lag after the
+* brightest one and the gain's return to S1.
 .param tframe=1m tstart=2u tlight=12u tint=986u
-.param q1=0 q2=1f q3=2f q4=3f q5=4f q6=5f q7=6f q8=7f q9=8f q10=9f q11=10f
-.param q12=11f q13=12f q14=14f q15=16f q16=30f q17=60f q18=90f q19=115f
-.param q20=135f q21=155f q22=175f q23=200f q24=0
-.param npoint=24
+.param q1=0 q2=1f q3=2f q4=3f q5=4f q6=5f q7=6f q8=7f q9=8f q10=10f q11=12f
+.param q12=14f q13=30f q14=60f q15=90f q16=115f q17=135f q18=155f q19=175f
+.param q20=200f q21=0
+.param npoint=21
 
 * supplies and steady lines
 VDDH vddh 0 {vddh}
@@ -22,11 +25,13 @@ VDD vdd 0 {vdd}
 VTP tp 0 0
 VAB vab 0 {vab_level}
 
-* VSAT is held above every BUF level, so every frame takes S2 and BUF reads
-* S2 while STORE is high. S1 is still read while CLR is high. The last frame
-* loads REF from vsat_level instead, which gives S1's window to the loaded REF.
+* gain switch level from the column's dark reference, as in the testbed
+VSTEP stepsrc 0 PULSE({vsat_step} 0 {tstart+2.5u} 20n 20n 7.5u {tframe})
+RSTEP stepsrc step 1k
+XVSAT vsatref step tx rst rst_n ovf ovf_n vrst vab smp1 smp2 enfe enrd vbn vbp
++ vddh vdd 0 fujev_vsat
+XWSAT vsatref vsat fujev_column_wire
 .param tlast={tstart+(npoint+1)*tframe}
-VSAT vsat 0 PWL(0 {vddh-0.1} {tlast} {vddh-0.1} {tlast+20n} {vsat_level})
 
 * column bias
 XCOL vbn vbp vcasn vddh 0 fujev_column
@@ -60,9 +65,6 @@ IL18 light 0 PULSE(0 {q18/tint} {tstart+18*tframe+tlight} 20n 20n {tint-20n} 1)
 IL19 light 0 PULSE(0 {q19/tint} {tstart+19*tframe+tlight} 20n 20n {tint-20n} 1)
 IL20 light 0 PULSE(0 {q20/tint} {tstart+20*tframe+tlight} 20n 20n {tint-20n} 1)
 IL21 light 0 PULSE(0 {q21/tint} {tstart+21*tframe+tlight} 20n 20n {tint-20n} 1)
-IL22 light 0 PULSE(0 {q22/tint} {tstart+22*tframe+tlight} 20n 20n {tint-20n} 1)
-IL23 light 0 PULSE(0 {q23/tint} {tstart+23*tframe+tlight} 20n 20n {tint-20n} 1)
-IL24 light 0 PULSE(0 {q24/tint} {tstart+24*tframe+tlight} 20n 20n {tint-20n} 1)
 
 * pixel
 XPIX pd tx rst rst_n ovf ovf_n tp vrst vab smp1 smp2 enfe enrd phi1_n vsat vth sat
@@ -71,12 +73,15 @@ XPIX pd tx rst rst_n ovf ovf_n tp vrst vab smp1 smp2 enfe enrd phi1_n vsat vth s
 
 * frame constants for the control block
 .csparam frame_length={tframe} frame_start={tstart} point_count={npoint}
-.csparam vsat_nominal={vsat_level}
+
+* Start every latch in a defined state, because the operating point can
+* leave a static latch at its midpoint.
+.ic v(xpix.xlat.um)=0 v(xpix.xlat.dm)=0 v(xpix.xlat.gm)=0 v(xpix.xlat.pm)=0
 
 * The step is capped at 0.2 us, which reads BUF within 0.5 mV of a 0.05 us
 * cap at ff_hot. A 1 us cap ran only 10% faster and left BUF 10 mV off.
 .tran 10n {tlast+36u} 0 0.2u
-.save v(xpix.buf) v(xpix.sel2) i(vlight) v(xpix.xfe.fd) v(vdd)
+.save v(xpix.buf) v(xpix.sel2) i(vlight) v(xpix.xfe.fd) v(vdd) v(vsat)
 + v(xpix.xcore.xcmp_ref)
 
 .control
@@ -86,67 +91,96 @@ let last = nq - 1
 let charge = vector(nq)
 let s1 = vector(nq)
 let s2 = vector(nq)
+let chosen = vector(nq)
+let level = vector(nq)
+let loaded = vector(nq)
 let fd = vector(nq)
 let failed = 0
 
-* read S1 late in CLR and S2 late in STORE, one frame after each light pulse
+* read VSAT during the load, REF after it, S1 late in CLR and the chosen
+* gain late in STORE, one frame after each light pulse
 let j = 0
 while j < nq
   let tlit = frame_start + (j + 1) * frame_length
   let tread = tlit + frame_length
+  let tsat = tread + 24.9u
+  let tref = tread + 25.9u
   let ts1 = tread + 28.4u
   let ts2 = tread + 34.3u
   let tfd = tread + 4.8u
   let qlit = -1
+  let vline = -1
+  let vref = -1
   let vs1 = -1
   let vs2 = -1
   let sel = -1
   let vfd = -1
   meas tran qlit integ i(vlight) from=$&tlit to=$&tread
+  meas tran vline find v(vsat) at=$&tsat
+  meas tran vref find v(xpix.xcore.xcmp_ref) at=$&tref
   meas tran vs1 find v(xpix.buf) at=$&ts1
   meas tran vs2 find v(xpix.buf) at=$&ts2
   meas tran sel find v(xpix.sel2) at=$&ts2
   meas tran vfd find v(xpix.xfe.fd) at=$&tfd
-  if vs1 < 0 or vs2 < 0 or vfd < 0 or qlit < -1e-18
-    echo "point $&j: a measure failed"
-    let failed = 1
-  end
-  if sel < v(vdd)[0] / 2 and j < last
-    echo "point $&j: S2 was not selected at the S2 read"
+  if vline < 0 or vref < 0 or vs1 < 0 or vs2 < 0 or sel < 0 or vfd < 0 or qlit < -1e-18
+    echo "miss: point $&j: a measure failed"
     let failed = 1
   end
   let charge[j] = qlit
+  let level[j] = vline
+  let loaded[j] = vref
   let s1[j] = vs1
   let s2[j] = vs2
   let fd[j] = vfd
+  let chosen[j] = 0
+  if sel > v(vdd)[0] / 2
+    let chosen[j] = 1
+  end
   let j = j + 1
 end
 
-* read REF after it is loaded from vsat_level in the last frame
-let tref = frame_start + (nq + 1) * frame_length + 25.9u
-let vref = -1
-meas tran vref find v(xpix.xcore.xcmp_ref) at=$&tref
-if vref < 0
-  echo "the loaded REF could not be read"
-  let failed = 1
-end
-
-* report each point
+* report each point; BUF reads S2 in STORE only where the gain chose S2
 let j = 0
 while j < nq
   let qf = charge[j] * 1e15
   let v1 = s1[j]
   let v2 = s2[j]
-  if j < last
+  let vs = level[j]
+  let vr = loaded[j]
+  if chosen[j] > 0.5
     echo "point $&j: $&qf fC, S1 $&v1 V, S2 $&v2 V"
   else
     echo "point $&j: $&qf fC, S1 $&v1 V, S2 not read"
   end
+  echo "point $&j levels: VSAT $&vs V, loaded REF $&vr V"
   let j = j + 1
 end
-echo "loaded REF $&vref V"
 
-* fit S2's straight line by least squares up to 60 fC
+* find the gain's switch, the first point that chose S2, and check that
+* every later lit point stays in S2 and the dark frame after them returns
+let first = -1
+let j = 0
+while j < last
+  if chosen[j] > 0.5 and first < 0
+    let first = j
+  end
+  if chosen[j] < 0.5 and first >= 0
+    echo "miss: point $&j: the gain returned to S1 under more light"
+    let failed = 1
+  end
+  let j = j + 1
+end
+if chosen[last] > 0.5
+  echo "miss: the gain stayed in S2 in the dark frame after the sweep"
+  let failed = 1
+end
+if first < 1
+  echo "miss: the gain chose S2 in darkness or never chose it"
+  let failed = 1
+end
+
+* fit S2's straight line by least squares up to 60 fC, over the points
+* that read S2
 let n = 0
 let sx = 0
 let sy = 0
@@ -154,7 +188,7 @@ let sxx = 0
 let sxy = 0
 let j = 0
 while j < last
-  if charge[j] < 60.5f
+  if charge[j] < 60.5f and chosen[j] > 0.5
     let n = n + 1
     let sx = sx + charge[j]
     let sy = sy + s2[j]
@@ -163,8 +197,15 @@ while j < last
   end
   let j = j + 1
 end
-let slope = (n * sxy - sx * sy) / (n * sxx - sx * sx)
-let offset = (sy - slope * sx) / n
+let slope = 0
+let offset = 0
+if n > 2
+  let slope = (n * sxy - sx * sy) / (n * sxx - sx * sx)
+  let offset = (sy - slope * sx) / n
+else
+  echo "miss: fewer than three points read S2 up to 60 fC"
+  let failed = 1
+end
 
 * find S2's linear limit, the charge where S2 leaves its line by 2% of its swing
 let s2full = -1
@@ -172,13 +213,15 @@ let prevdev = 0
 let prevq = 0
 let j = 0
 while j < last
-  let line = offset + slope * charge[j]
-  let dev = abs((s2[j] - line) / (slope * charge[j] + 1e-30))
-  if charge[j] > 60.5f and dev > 0.02 and s2full < 0
-    let s2full = prevq + (charge[j] - prevq) * (0.02 - prevdev) / (dev - prevdev)
+  if chosen[j] > 0.5 and n > 2
+    let line = offset + slope * charge[j]
+    let dev = abs((s2[j] - line) / (slope * charge[j] + 1e-30))
+    if charge[j] > 60.5f and dev > 0.02 and s2full < 0
+      let s2full = prevq + (charge[j] - prevq) * (0.02 - prevdev) / (dev - prevdev)
+    end
+    let prevdev = dev
+    let prevq = charge[j]
   end
-  let prevdev = dev
-  let prevq = charge[j]
   let j = j + 1
 end
 
@@ -196,16 +239,21 @@ while j < last
   let j = j + 1
 end
 
-* find the charges that bring S1 down to VSAT and to the loaded REF
+* find the charges that bring S1 down to VSAT and to the loaded REF, each
+* read in the same frame
 let s1full = -1
 let s1window = -1
 let j = 1
 while j < last
-  if s1[j] < vsat_nominal and s1[j-1] >= vsat_nominal and s1full < 0
-    let s1full = charge[j-1] + (charge[j] - charge[j-1]) * (s1[j-1] - vsat_nominal) / (s1[j-1] - s1[j])
+  let above = s1[j-1] - level[j-1]
+  let below = s1[j] - level[j]
+  if below < 0 and above >= 0 and s1full < 0
+    let s1full = charge[j-1] + (charge[j] - charge[j-1]) * above / (above - below)
   end
-  if s1[j] < vref and s1[j-1] >= vref and s1window < 0
-    let s1window = charge[j-1] + (charge[j] - charge[j-1]) * (s1[j-1] - vref) / (s1[j-1] - s1[j])
+  let above = s1[j-1] - loaded[j-1]
+  let below = s1[j] - loaded[j]
+  if below < 0 and above >= 0 and s1window < 0
+    let s1window = charge[j-1] + (charge[j] - charge[j-1]) * above / (above - below)
   end
   let j = j + 1
 end
@@ -214,7 +262,7 @@ end
 let worst = 0
 let j = 0
 while j < last
-  if charge[j] < 16.5f
+  if charge[j] < 16.5f and chosen[j] > 0.5 and n > 2
     let dev = abs(s2[j] - offset - slope * charge[j])
     if dev > worst
       let worst = dev
@@ -222,53 +270,91 @@ while j < last
   end
   let j = j + 1
 end
-let linearity = 100 * worst / abs(slope * 16f)
+let linearity = 100 * worst / abs(slope * 16f + 1e-30)
 
-* check the sweep and report
-if s1[0] < vsat_nominal
-  echo "S1 is below VSAT in darkness"
+* print every figure that was found, and each check that missed on a line
+* that begins with "miss:"
+let dark1 = s1[0]
+let dark2 = offset
+let vsatdark = level[0]
+let refdark = loaded[0]
+let s1gain = slope1 * 1e-15 * 1000
+let fdcap = (charge[2] - charge[0]) / (fd[0] - fd[2]) * 1e15
+let lag = (s1[last] - s1[0]) * 1000
+echo "s1_dark_v = $&dark1"
+echo "vsat_dark_v = $&vsatdark"
+echo "ref_loaded_v = $&refdark"
+echo "s1_gain_mv_per_fc = $&s1gain"
+echo "fd_cap_ff = $&fdcap"
+echo "s1_lag_mv = $&lag"
+if s1[0] < refdark
+  echo "miss: S1 is below the loaded REF in darkness"
   let failed = 1
 end
-if s2full < 0
-  echo "S2 stayed within 2% of its line over the whole sweep"
+if s1linear > 0
+  let linearfc = s1linear * 1e15
+  echo "s1_linear_fc = $&linearfc"
+else
+  echo "miss: S1 kept its slope over the whole sweep"
   let failed = 1
 end
-if s1full < 0 or s1window < 0
-  echo "S1 never crossed VSAT or the loaded REF"
+if first > 0
+  let switchfc = charge[first] * 1e15
+  echo "s1_switch_fc = $&switchfc"
+end
+if s1window > 0
+  let windowfc = s1window * 1e15
+  echo "s1_window_fc = $&windowfc"
+else
+  echo "miss: S1 never crossed the loaded REF"
   let failed = 1
 end
-if s1linear < 0
-  echo "S1 kept its slope over the whole sweep"
+
+* The decision must agree with S1 against the loaded REF within 5 mV, about
+* nine sigma of the comparator's offset.
+if first > 0
+  let j = 0
+  while j < first
+    if s1[j] < loaded[j] - 5m
+      echo "miss: point $&j chose S1 with S1 below the loaded REF"
+      let failed = 1
+    end
+    let j = j + 1
+  end
+  if s1[first] > loaded[first] + 5m
+    echo "miss: point $&first chose S2 with S1 above the loaded REF"
+    let failed = 1
+  end
+end
+if s1window > 0 and s1linear > 0 and s1linear <= s1window
+  echo "miss: S1 bends before it reaches the loaded REF"
   let failed = 1
 end
-if s1linear <= s1window
-  echo "S1 bends before it reaches the loaded REF"
+if n > 2
+  let s2gain = -slope * 1e-15 * 1000
+  echo "s2_gain_mv_per_fc = $&s2gain"
+  echo "s2_dark_v = $&dark2"
+  echo "s2_linearity_pct = $&linearity"
+end
+if s2full > 0
+  let s2fc = s2full * 1e15
+  echo "s2_fc = $&s2fc"
+else
+  echo "miss: S2 stayed within 2% of its line over the whole sweep"
   let failed = 1
 end
+if s1full > 0
+  let s1fc = s1full * 1e15
+  echo "s1_fc = $&s1fc"
+else
+  echo "miss: S1 never crossed VSAT"
+  let failed = 1
+end
+
+* give the ratio only where every check above held
 if failed = 0
   let ratio = s2full / s1full
-  let s1fc = s1full * 1e15
-  let s2fc = s2full * 1e15
-  let windowfc = s1window * 1e15
-  let linearfc = s1linear * 1e15
-  let s1gain = slope1 * 1e-15 * 1000
-  let s2gain = -slope * 1e-15 * 1000
-  let dark1 = s1[0]
-  let dark2 = s2[0]
-  let fdcap = (charge[2] - charge[0]) / (fd[0] - fd[2]) * 1e15
-  let lag = (s1[last] - s1[0]) * 1000
   echo "ratio = $&ratio"
-  echo "s1_fc = $&s1fc"
-  echo "s2_fc = $&s2fc"
-  echo "s1_window_fc = $&windowfc"
-  echo "s1_linear_fc = $&linearfc"
-  echo "s2_linearity_pct = $&linearity"
-  echo "s1_gain_mv_per_fc = $&s1gain"
-  echo "s2_gain_mv_per_fc = $&s2gain"
-  echo "s1_dark_v = $&dark1"
-  echo "s2_dark_v = $&dark2"
-  echo "fd_cap_ff = $&fdcap"
-  echo "s1_lag_mv = $&lag"
 end
 .endc
 .end

@@ -16,7 +16,8 @@ XTB pd tp up dn gain gain_prev vddh vdd 0 fujev_testbed tframe={tframe} t0={t0}
 .csparam frame_length={tframe} frame_start={t0} rows={column_rows}
 
 .tran 50n {t0+2*tframe}
-.save v(vddh) v(vdd) i(vddh) i(vdd) i(v.xtb.vcolumn) v(xtb.vsatsrc) i(v.xtb.vsat)
+.save v(vddh) v(vdd) i(vddh) i(vdd) i(v.xtb.vcolumn) i(v.xtb.vvsat)
++ v(xtb.stepsrc) i(v.xtb.vstep)
 + v(xtb.vab) i(v.xtb.vab)
 + v(xtb.xdrv.txd) i(v.xtb.xdrv.vtxd) v(xtb.xdrv.rs) i(v.xtb.xdrv.vrs)
 + v(xtb.xdrv.rsn) i(v.xtb.xdrv.vrsn) v(xtb.xdrv.ov) i(v.xtb.xdrv.vov)
@@ -47,14 +48,17 @@ let n = rows
 let pvddh = -v(vddh) * i(vddh)
 let pvdd = -v(vdd) * i(vdd)
 let pcolumn = -v(vddh) * i(v.xtb.vcolumn)
+let preference = -v(vddh) * i(v.xtb.vvsat)
 meas tran avg_vddh avg pvddh from=$&from to=$&to
 meas tran avg_vdd avg pvdd from=$&from to=$&to
 
-* the column's shared parts: bias, steady lines and control lines
-let psat = -v(xtb.vsatsrc) * i(v.xtb.vsat)
+* the column's shared parts: bias, VSAT's dark reference, steady lines and
+* control lines
+let pstep = -v(xtb.stepsrc) * i(v.xtb.vstep)
 let pab = -v(xtb.vab) * i(v.xtb.vab)
 meas tran avg_column avg pcolumn from=$&from to=$&to
-meas tran avg_sat avg psat from=$&from to=$&to
+meas tran avg_reference avg preference from=$&from to=$&to
+meas tran avg_step avg pstep from=$&from to=$&to
 meas tran avg_ab avg pab from=$&from to=$&to
 let plines = 0 * time
 foreach line txd rs rsn ov ovn rl ef er s1 s2 vt sa san ld p1 azd azn azi su sd cp cl sta stb st
@@ -63,20 +67,22 @@ end
 meas tran avg_lines avg plines from=$&from to=$&to
 
 * per pixel: its own supplies and one N-th of the column's shared parts
-let pixel_uw = (avg_vddh - avg_column + avg_vdd) * 1e6
+let pixel_uw = (avg_vddh - avg_column - avg_reference + avg_vdd) * 1e6
 let bias_uw = avg_column * 1e6
-let lines_uw = (avg_lines + avg_sat + avg_ab) * 1e6
-let share_uw = (bias_uw + lines_uw) / n
+let reference_uw = avg_reference * 1e6
+let lines_uw = (avg_lines + avg_step + avg_ab) * 1e6
+let share_uw = (bias_uw + reference_uw + lines_uw) / n
 let power_uw = pixel_uw + share_uw
-let vddh_uw = (avg_vddh - avg_column) * 1e6
+let vddh_uw = (avg_vddh - avg_column - avg_reference) * 1e6
 let vdd_uw = avg_vdd * 1e6
-echo "power: $&n rows share the column bias ($&bias_uw uW) and the lines ($&lines_uw uW)"
+echo "power: $&n rows share the column bias ($&bias_uw uW), VSAT's reference ($&reference_uw uW) and the lines ($&lines_uw uW)"
 echo "power_uw = $&power_uw"
 echo "pixel_uw = $&pixel_uw"
 echo "column_share_uw = $&share_uw"
 echo "vddh_uw = $&vddh_uw"
 echo "vdd_uw = $&vdd_uw"
 echo "column_bias_uw = $&bias_uw"
+echo "column_reference_uw = $&reference_uw"
 echo "column_lines_uw = $&lines_uw"
 .endc
 .end

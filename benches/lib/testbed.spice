@@ -13,5 +13,6 @@
 .include benches/lib/photodiode.spice
 .include cells/fujev_core.spice
 .include cells/fujev_pixel.spice
+.include cells/fujev_vsat.spice
 .include build/column_load.spice
 .include benches/lib/testbed_circuit.spice

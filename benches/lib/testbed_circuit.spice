@@ -3,9 +3,15 @@
 + tframe=1m t0=2u transfer=1
 
 * steady lines
-VSAT vsatsrc VSS {vsat_level}
-RSAT vsatsrc vsat 1k
 VAB vab VSS {vab_level}
+
+* gain switch level from the column's dark reference, on its own ammeter
+VSTEP stepsrc VSS PULSE({vsat_step} 0 {t0+2.5u} 20n 20n 7.5u {tframe})
+RSTEP stepsrc step 1k
+VVSAT vddhs VDDH 0
+XVSAT vsatref step tx rst rst_n ovf ovf_n vrst vab smp1 smp2 ENFE ENRD vbn vbp
++ vddhs VDD VSS fujev_vsat
+XWSAT vsatref vsat fujev_column_wire
 
 * column bias, through its own ammeter
 VCOLUMN vddhc VDDH 0
