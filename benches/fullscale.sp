@@ -6,6 +6,7 @@
 .include cells/fujev_core.spice
 .include cells/fujev_pixel.spice
 .include cells/fujev_vsat.spice
+.include cells/fujev_vsat_buffer.spice
 
 * Real 1 ms frames, so the photodiode's dark current is integrated in full.
 * The light is on only inside integration, so each point's charge is exactly

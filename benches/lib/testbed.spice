@@ -14,5 +14,6 @@
 .include cells/fujev_core.spice
 .include cells/fujev_pixel.spice
 .include cells/fujev_vsat.spice
+.include cells/fujev_vsat_buffer.spice
 .include build/column_load.spice
 .include benches/lib/testbed_circuit.spice
