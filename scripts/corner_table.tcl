@@ -48,13 +48,25 @@ proc read_misses {folder} {
     foreach log $logs {
         set place [file tail [file dirname $log]]
         set bench [file tail [file dirname [file dirname $log]]]
+        set found 0
+        set figures 0
         foreach line [split [read_text $log] "\n"] {
             set line [string trim $line]
             if {[regexp {^miss:\s*(\S.*)$} $line -> reason]} {
                 lappend misses [list $bench $place $reason]
+                incr found
             } elseif {[regexp {(Error|[Ss]imulation interrupted|[Tt]imestep too small)} $line]} {
                 lappend misses [list $bench $place "stopped: $line"]
+                incr found
+            } elseif {[regexp {^\w+\s*=\s*\S+} $line]} {
+                incr figures
             }
+        }
+
+        # A run killed at its time-out leaves a log that ends inside the
+        # transient, with no figure and no error line.
+        if {$found == 0 && $figures == 0} {
+            lappend misses [list $bench $place "the run printed no figure, so it stopped early (a time-out or a crash)"]
         }
     }
     return $misses

@@ -63,8 +63,9 @@ test misses "each missed check and each stopped run is listed under its bench an
     list $status \
         [regexp {\| fullscale \| fs_hot_high \| S1 is below the loaded REF in darkness \|\n\| fullscale \| fs_hot_high \| S1 never crossed the loaded REF \|} $text] \
         [regexp {\| drift \| fs_hot_high \| stopped: [^|]*[Tt]imestep too small} $text] \
+        [regexp {\| fullscale \| ss_cold_high \| the run printed no figure} $text] \
         [regexp {\| fullscale \| tt \|} $text]
-} -result {0 1 1 0}
+} -result {0 1 1 1 0}
 
 test no-misses "runs whose checks held give no list" -body {
     lassign [run_table two.csv runs_clean] status text
