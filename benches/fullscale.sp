@@ -311,19 +311,22 @@ else
   let failed = 1
 end
 
-* The decision must agree with S1 against the loaded REF within 5 mV, about
-* nine sigma of the comparator's offset.
+* The gain is decided against REF while REF and BUF sit well above V*, where
+* the comparator's balance is not the one stored at V*. Its threshold is
+* therefore bracketed from the points on either side of the switch and
+* printed, and the switch is held to S1's window and bend instead.
 if first > 0
-  let j = 0
-  while j < first
-    if s1[j] < loaded[j] - 5m
-      echo "miss: point $&j chose S1 with S1 below the loaded REF"
-      let failed = 1
-    end
-    let j = j + 1
+  let keptfc = charge[first - 1] * 1e15
+  echo "s1_kept_fc = $&keptfc"
+  let upper = (s1[first - 1] - loaded[first - 1]) * 1000
+  let lower = (s1[first] - loaded[first]) * 1000
+  echo "gain decision: threshold between $&lower and $&upper mV from the loaded REF"
+  if charge[first - 1] < 1.99f
+    echo "miss: the gain left S1 under 2 fC of light"
+    let failed = 1
   end
-  if s1[first] > loaded[first] + 5m
-    echo "miss: point $&first chose S2 with S1 above the loaded REF"
+  if s1linear > 0 and charge[first] > s1linear
+    echo "miss: the gain switched to S2 only after S1 bent"
     let failed = 1
   end
 end
