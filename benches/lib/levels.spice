@@ -7,10 +7,10 @@
 .param vtxl=0.9 vtxh=2.4
 * steady analog lines
 * The column's dark reference makes VSAT (cells/fujev_vsat.spice). STEP takes
-* 2.6 fF times vsat_step off its FD, which puts S1's switch point 2.5 to 4 fC
+* 2.6 fF times vsat_step off its FD, which puts S1's switch point 2 to 4 fC
 * of light above the frame's dark charge. Benches that drive the core alone
 * hold VSAT at vsat_level, near V* at tt.
-.param vsat_step=1.5
+.param vsat_step=1.3
 .param vsat_level=1.93
 * anti-blooming clamp gate on FD
 * The clamp holds a saturated FD near 0.93 V (ss_cold) to 1.14 V (ff_hot).
