@@ -153,7 +153,7 @@ while j < nq
   else
     echo "point $&j: $&qf fC, S1 $&v1 V, S2 not read"
   end
-  echo "point $&j levels: VSAT $&vs V, loaded REF $&vr V"
+  echo "levels at point $&j: VSAT $&vs V, loaded REF $&vr V"
   let j = j + 1
 end
 
