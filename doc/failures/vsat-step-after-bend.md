@@ -7,4 +7,4 @@ With the reference's STEP at 1.5 V, fullscale at ff, 70 C, high supplies and hig
 The reference's charge is the test capacitor times the step, so it follows the MIM capacitors' corner (FD measured 10.2 fF at ff_hot and 14.8 fF at ff_rc_high), while S1's bend at 70 C is set by the photodiode's full well less its dark charge, which does not follow the MIM. The gain decision also falls 10 to 60 mV below the loaded REF (doc/failures/comparator-gain-decision-offset.md), which adds up to 1 fC at ff_rc_high.
 
 ## Fix
-STEP falls by 1.3 V, which puts the window near 2.1 fC at ff_hot (its lower end) and the switch under the bend at ff_rc_high. The margin is thin at both ends. A reference charge that follows the photodiode's full well, or a gain decision referred to VSAT, would widen it.
+STEP falls by 1.3 V. The window is then 2.13 fC at ff_hot and 2.08 fC at fs_hot_high (its lower end), and at ff_rc_high the window is 4.0 fC and the gain switches at 5 fC, where S1 still holds its slope. The margin is thin at both ends. A reference charge that follows the photodiode's full well, or a gain decision referred to VSAT, would widen it.
