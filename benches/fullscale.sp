@@ -29,7 +29,7 @@ VAB vab 0 {vab_level}
 * gain switch level from the column's dark reference, as in the testbed
 VSTEP stepsrc 0 PULSE({vsat_step} 0 {tstart+2.5u} 20n 20n 7.5u {tframe})
 RSTEP stepsrc step 1k
-XVSAT vsatref step tx rst rst_n ovf ovf_n vrst vab smp1 smp2 enfe enrd vbn vbp
+XVSAT vsatref step tx rst ovf vrst vab smp1 smp2 enfe enrd vbn vbp
 + vddh vdd 0 fujev_vsat
 XWSAT vsatref vsat fujev_column_wire
 .param tlast={tstart+(npoint+1)*tframe}

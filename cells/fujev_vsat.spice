@@ -1,5 +1,5 @@
 * Fujev gain switch level
-.subckt fujev_vsat VSAT STEP TX RST RST_N OVF OVF_N VRST VAB SMP1 SMP2 ENFE ENRD
+.subckt fujev_vsat VSAT STEP TX RST OVF VRST VAB SMP1 SMP2 ENFE ENRD
 + VBN VBP VDDH VDD VSS
 
 * A shielded copy of the pixel's front end and memory on the column's lines
@@ -13,7 +13,7 @@
 XPD VSS pd sky130_fd_pr__photodiode area=16 perim=16
 
 * front end and memory, S1 always selected
-XFE pd TX RST RST_N OVF OVF_N STEP ENFE VRST VAB VBN sf1out VDDH VDD VSS fujev_frontend
+XFE pd TX RST OVF STEP ENFE VRST VAB VBN sf1out VDDH VDD VSS fujev_frontend
 XMEM sf1out SMP1 SMP2 VDD VSS ENRD VBP s1 VDDH VSS fujev_memory
 
 * the pixel's wire loads on the follower outputs

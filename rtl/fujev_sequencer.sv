@@ -6,7 +6,7 @@ module fujev_sequencer (
     input  logic run,
     input  logic test_mode,
     input  logic up, dn, gain, gain_prev,
-    output logic tx_barrier, tx_transfer, rst, flush, ovf, tp, enfe, enrd, smp1, smp2,
+    output logic tx_barrier, tx_transfer, rst, flush, ovf, tp, step, enfe, enrd, smp1, smp2,
     output logic phi1_n, vth_up, vth_down, vth_hys, sat, load_n, az, azi_n,
     output logic stb_up, stb_dn, stb_sata, stb_satb, cpy, store, clr,
     output logic event_valid,
@@ -80,6 +80,7 @@ module fujev_sequencer (
             flush       <= 1'b0;
             ovf         <= 1'b1;
             tp          <= 1'b0;
+            step        <= 1'b0;
             enfe        <= 1'b0;
             enrd        <= 1'b0;
             smp1        <= 1'b0;
@@ -106,6 +107,7 @@ module fujev_sequencer (
             ovf         <= !during(14'd0, 14'd50);
             enfe        <= during(14'd0, 14'd90);
             tp          <= test_frame && test_phase == 2'd1 && during(14'd25, 14'd100);
+            step        <= during(14'd25, 14'd100);
             smp1        <= during(14'd30, 14'd49);
             smp2        <= during(14'd70, 14'd89);
             rst         <= during(14'd95, 14'd115);

@@ -17,7 +17,7 @@ module sequencer_reset_tb;
     always #50 clk = !clk;
 
     // Sequencer
-    logic tx_barrier, tx_transfer, rst, flush, ovf, tp, enfe, enrd, smp1, smp2;
+    logic tx_barrier, tx_transfer, rst, flush, ovf, tp, step, enfe, enrd, smp1, smp2;
     logic phi1_n, vth_up, vth_down, vth_hys, sat, load_n, az, azi_n;
     logic stb_up, stb_dn, stb_sata, stb_satb, cpy, store, clr;
     logic event_valid, event_on, event_off;
@@ -25,13 +25,13 @@ module sequencer_reset_tb;
     fujev_sequencer sequencer (
         .clk, .rst_n, .run, .test_mode,
         .up, .dn, .gain, .gain_prev,
-        .tx_barrier, .tx_transfer, .rst, .flush, .ovf, .tp, .enfe, .enrd, .smp1, .smp2,
+        .tx_barrier, .tx_transfer, .rst, .flush, .ovf, .tp, .step, .enfe, .enrd, .smp1, .smp2,
         .phi1_n, .vth_up, .vth_down, .vth_hys, .sat, .load_n, .az, .azi_n,
         .stb_up, .stb_dn, .stb_sata, .stb_satb, .cpy, .store, .clr,
         .event_valid, .event_on, .event_off
     );
 
-    wire [27:0] outputs = {tx_barrier, tx_transfer, rst, flush, ovf, tp, enfe, enrd, smp1, smp2,
+    wire [28:0] outputs = {tx_barrier, tx_transfer, rst, flush, ovf, tp, step, enfe, enrd, smp1, smp2,
                            phi1_n, vth_up, vth_down, vth_hys, sat, load_n, az, azi_n,
                            stb_up, stb_dn, stb_sata, stb_satb, cpy, store, clr,
                            event_valid, event_on, event_off};

@@ -17,7 +17,7 @@ module sequencer_tb;
     always #(CYCLE_NS / 2.0) clk = !clk;
 
     // Sequencer and pixel
-    logic tx_barrier, tx_transfer, rst, flush, ovf, tp, enfe, enrd, smp1, smp2;
+    logic tx_barrier, tx_transfer, rst, flush, ovf, tp, step, enfe, enrd, smp1, smp2;
     logic phi1_n, vth_up, vth_down, vth_hys, sat, load_n, az, azi_n;
     logic stb_up, stb_dn, stb_sata, stb_satb, cpy, store, clr;
     logic up, dn, gain, gain_prev;
@@ -27,7 +27,7 @@ module sequencer_tb;
     fujev_sequencer sequencer (
         .clk, .rst_n, .run, .test_mode,
         .up, .dn, .gain, .gain_prev,
-        .tx_barrier, .tx_transfer, .rst, .flush, .ovf, .tp, .enfe, .enrd, .smp1, .smp2,
+        .tx_barrier, .tx_transfer, .rst, .flush, .ovf, .tp, .step, .enfe, .enrd, .smp1, .smp2,
         .phi1_n, .vth_up, .vth_down, .vth_hys, .sat, .load_n, .az, .azi_n,
         .stb_up, .stb_dn, .stb_sata, .stb_satb, .cpy, .store, .clr,
         .event_valid, .event_on, .event_off
@@ -217,7 +217,7 @@ module sequencer_tb;
 
     // Check the lines at rest between frames
     task automatic check_rest;
-        if (!(tx_barrier && !tx_transfer && ovf && !rst && !flush && !tp && !enfe && !enrd
+        if (!(tx_barrier && !tx_transfer && ovf && !rst && !flush && !tp && !step && !enfe && !enrd
               && !smp1 && !smp2 && phi1_n && !vth_up && !vth_down && !vth_hys && !sat
               && load_n && !az && azi_n && !stb_up && !stb_dn && !stb_sata && !stb_satb
               && !cpy && !store && !clr)) begin

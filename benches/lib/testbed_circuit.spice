@@ -9,7 +9,7 @@ VAB vab VSS {vab_level}
 VSTEP stepsrc VSS PULSE({vsat_step} 0 {t0+2.5u} 20n 20n 7.5u {tframe})
 RSTEP stepsrc step 1k
 VVSAT vddhs VDDH 0
-XVSAT vsatref step tx rst rst_n ovf ovf_n vrst vab smp1 smp2 ENFE ENRD vbn vbp
+XVSAT vsatref step tx rst ovf vrst vab smp1 smp2 ENFE ENRD vbn vbp
 + vddhs VDD VSS fujev_vsat
 XWSAT vsatref vsat fujev_column_wire
 
