@@ -51,12 +51,13 @@ crossings: column-load
 	printf '\n## Rows against their limits, worst over the crossings\n\n' >> doc/crossings.md
 	cat build/crossings/spec/table.md >> doc/crossings.md
 
-# Run test mode and the short frame sequence over ten mismatch seeds at tt
+# Run test mode, the threshold search and the short frame sequence over ten
+# mismatch seeds at tt
 mc: column-load
-	-$(SIGNOFF) sim benches/mismatch.toml test_mode frames --corner tt --samples 10 --out build/mismatch
+	-$(SIGNOFF) sim benches/mismatch.toml test_mode threshold frames --corner tt --samples 10 --out build/mismatch
 	tclsh scripts/corner_table.tcl build/mismatch/spec/values.csv doc/mismatch.md \
 	  "Whole-pixel mismatch" \
-	  "signoff sim benches/mismatch.toml test_mode frames --corner tt --samples 10"
+	  "signoff sim benches/mismatch.toml test_mode threshold frames --corner tt --samples 10"
 	printf '\n## Rows against their limits\n\n' >> doc/mismatch.md
 	cat build/mismatch/spec/table.md >> doc/mismatch.md
 

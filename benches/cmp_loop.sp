@@ -33,19 +33,15 @@ VPHI phi1_n_src 0 0
 RPHI phi1_n_src phi1_n 1k
 VSAT sat_src 0 0
 RSAT1 sat_src sat 1k
-VSATN sat_n_src 0 {vddh}
-RSAT2 sat_n_src sat_n 1k
 VLOAD load_n_src 0 {vddh}
 RLOAD load_n_src load_n 1k
 VAZ az_src 0 {vddh}
 RAZ az_src az 1k
-VAZN az_n_src 0 0
-RAZN az_n_src az_n 1k
 VAZI azi_n_src 0 0
 RAZI azi_n_src azi_n 1k
 
 * core with the pixel's wire loads
-XCORE buf out phi1_n enrd vbn vbp vcasn vsat vth sat sat_n load_n az az_n azi_n
+XCORE buf out phi1_n enrd vbn vbp vcasn vsat vth sat load_n az azi_n
 + cmp vddh vdd 0 fujev_core
 CWBUF buf 0 2f
 CWOUT out 0 1.5f

@@ -18,8 +18,8 @@ VSAT vsat_src 0 {vsat_level}
 RSAT vsat_src vsat 1k
 
 * frame sequence
-XDRV tx rst rst_n ovf ovf_n vrst enfe enrd smp1 smp2 phi1_n vth sat sat_n
-+ load_n az az_n azi_n stb_up stb_dn stb_sata stb_satb cpy store clr
+XDRV tx rst rst_n ovf ovf_n vrst enfe enrd smp1 smp2 phi1_n vth sat
++ load_n az azi_n stb_up stb_dn stb_sata stb_satb cpy store clr
 + fujev_drive tframe={tframe} t0={t0}
 
 * column bias
@@ -36,7 +36,7 @@ RSEL2 sel2_src sel2 1k
 XMEM sf1out smp1 smp2 sel1 sel2 enrd vbp buf vddh 0 fujev_memory
 
 * core, with the latch input as load on CMP
-XCORE buf out phi1_n enrd vbn vbp vcasn vsat vth sat sat_n load_n az az_n
+XCORE buf out phi1_n enrd vbn vbp vcasn vsat vth sat load_n az
 + azi_n cmp vddh vdd 0 fujev_core
 CCMP cmp 0 2f
 

@@ -3,7 +3,7 @@
 
 * Real 1 ms frames, so the photodiode's dark current is integrated in full
 * (about 2.8 fC a frame at 70 C).
-.param tframe=1m t0=2u nframes=13
+.param tframe=1m t0=2u nframes=16
 
 * Drop VDDH by 7 mV between the stores of frames 2 and 3 and restore it
 * between frames 3 and 4, with nothing moving, as a processor waking up would.
@@ -13,14 +13,23 @@ VDDH vddh 0 PWL(0 {vddh} {tdrop} {vddh} {tdrop+1u} {vddh-0.007} {trestore} {vddh
 VDD vdd 0 {vdd}
 
 * Light, one level for each integration, switched while the reset is on.
-* S1 steps of 2 fC and 0.9 fC, to S2 and back, then two frames at about
-* 260 fC, twice the full scale of S2, and a drop to 60 fC.
+* S1 steps of 2 fC and 0.9 fC, to S2 at 20 fC and a step of about 0.85 fC
+* in S2 right after the change (BUF about -8 mV, below the threshold), back
+* to S1 and a step of about 0.12 fC in S1 right after that change (BUF about
+* -8 mV), to S2 again and a step of about -0.85 fC in S2 (BUF about +8 mV),
+* then two frames at about 260 fC, twice the full scale of S2, and a drop to
+* 60 fC.
 .param tsw=9.5u
 IPHOT pd 0 PWL(0 0 {t0+4*tframe+tsw} 0 {t0+4*tframe+tsw+10n} 2p
 + {t0+5*tframe+tsw} 2p {t0+5*tframe+tsw+10n} 1.1p {t0+6*tframe+tsw} 1.1p
-+ {t0+6*tframe+tsw+10n} 20p {t0+8*tframe+tsw} 20p {t0+8*tframe+tsw+10n} 1.1p
-+ {t0+9*tframe+tsw} 1.1p {t0+9*tframe+tsw+10n} 260p {t0+11*tframe+tsw} 260p
-+ {t0+11*tframe+tsw+10n} 60p {t0+12*tframe+tsw} 60p {t0+12*tframe+tsw+10n} 0)
++ {t0+6*tframe+tsw+10n} 20p {t0+7*tframe+tsw} 20p {t0+7*tframe+tsw+10n} 20.85p
++ {t0+8*tframe+tsw} 20.85p {t0+8*tframe+tsw+10n} 1.1p
++ {t0+9*tframe+tsw} 1.1p {t0+9*tframe+tsw+10n} 1.22p
++ {t0+10*tframe+tsw} 1.22p {t0+10*tframe+tsw+10n} 20p
++ {t0+11*tframe+tsw} 20p {t0+11*tframe+tsw+10n} 19.15p
++ {t0+12*tframe+tsw} 19.15p {t0+12*tframe+tsw+10n} 260p
++ {t0+14*tframe+tsw} 260p {t0+14*tframe+tsw+10n} 60p
++ {t0+15*tframe+tsw} 60p {t0+15*tframe+tsw+10n} 0)
 XPD pd 0 fujev_photodiode iph=0
 VTP tp 0 0
 
@@ -39,10 +48,11 @@ XTB pd tp up dn gain gain_prev vddh vdd 0 fujev_testbed tframe={tframe} t0={t0}
 .control
 run
 
-* static across the supply step, S1 up and down, to S2 and back, then the
-* saturated pair and the drop after it
-compose expect values 0 0 0 0 0 1 (-1) 1 0 (-1) 1 0 (-1)
-compose expectgain values (-1) (-1) 0 0 0 0 0 (-1) 1 (-1) (-1) 1 1
+* static across the supply step, S1 up and down, to S2 with a step below
+* the threshold, back to S1 with one, to S2 with one of the other sign, then
+* the saturated pair and the drop after it
+compose expect values 0 0 0 0 0 1 (-1) 1 0 (-1) 0 1 0 1 0 (-1)
+compose expectgain values (-1) (-1) 0 0 0 0 0 (-1) 1 (-1) 0 (-1) 1 1 1 1
 .endc
 .include benches/lib/readout.spice
 .end

@@ -32,8 +32,8 @@ VSAT vsat 0 PWL(0 {vddh-0.1} {tlast} {vddh-0.1} {tlast+20n} {vsat_level})
 XCOL vbn vbp vcasn vddh 0 fujev_column
 
 * frame drive
-XDRV tx rst rst_n ovf ovf_n vrst enfe enrd smp1 smp2 phi1_n vth sat sat_n load_n
-+ az az_n azi_n stb_up stb_dn stb_sata stb_satb cpy store clr fujev_drive
+XDRV tx rst rst_n ovf ovf_n vrst enfe enrd smp1 smp2 phi1_n vth sat load_n
++ az azi_n stb_up stb_dn stb_sata stb_satb cpy store clr fujev_drive
 + tframe={tframe} t0={tstart}
 
 * photodiode, and one light pulse in each frame after the first
@@ -66,7 +66,7 @@ IL24 light 0 PULSE(0 {q24/tint} {tstart+24*tframe+tlight} 20n 20n {tint-20n} 1)
 
 * pixel
 XPIX pd tx rst rst_n ovf ovf_n tp vrst vab smp1 smp2 enfe enrd phi1_n vsat vth sat
-+ sat_n load_n az az_n azi_n stb_up stb_dn stb_sata stb_satb cpy store clr
++ load_n az azi_n stb_up stb_dn stb_sata stb_satb cpy store clr
 + up dn gain gain_prev vbn vbp vcasn vddh vdd 0 fujev_pixel
 
 * frame constants for the control block

@@ -4,10 +4,10 @@
 .include cells/fujev_comparator.spice
 
 * schematic core for the .noise copy
-.subckt noise_core BUF OUT PHI1_N ENRD VBN VBP VCASN VSAT VTH SAT SAT_N LOAD_N
-+ AZ AZ_N AZI_N CMP VDDH VDD VSS
+.subckt noise_core BUF OUT PHI1_N ENRD VBN VBP VCASN VSAT VTH SAT LOAD_N
++ AZ AZI_N CMP VDDH VDD VSS
 XSUB BUF OUT PHI1_N ENRD VBP VCASN VDDH VDD VSS fujev_subtractor
-XCMP OUT BUF VSAT VTH SAT SAT_N LOAD_N AZ AZ_N AZI_N ENRD VBN CMP VDDH VDD VSS
+XCMP OUT BUF VSAT VTH SAT LOAD_N AZ AZI_N ENRD VBN CMP VDDH VDD VSS
 + fujev_comparator
 .ends noise_core
 

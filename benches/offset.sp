@@ -37,8 +37,6 @@ VSMP2 smp2 0 0
 * gain decision until tsat, REF held at VSAT until the store
 VSAT sat_src 0 PWL(0 {vddh} {tsat} {vddh} {tsat+20n} 0)
 RSAT1 sat_src sat 1k
-VSATN sat_n_src 0 PWL(0 0 {tsat} 0 {tsat+20n} {vddh})
-RSAT2 sat_n_src sat_n 1k
 VLOAD load_src 0 PWL(0 0 1u 0 {1u+20n} {vddh})
 RLOAD load_src load_n 1k
 
@@ -47,8 +45,6 @@ VPHI phi_src 0 PWL(0 0 {treset} 0 {treset+20n} {vddh})
 RPHI phi_src phi1_n 1k
 VAZ az_src 0 PWL(0 0 {tstore} 0 {tstore+20n} {vddh} {taz} {vddh} {taz+20n} 0)
 RAZ az_src az 1k
-VAZN az_n_src 0 PWL(0 {vddh} {tstore} {vddh} {tstore+20n} 0 {taz} 0 {taz+20n} {vddh})
-RAZN az_n_src az_n 1k
 VAZI azi_src 0 PWL(0 0 {tazi} 0 {tazi+20n} {vddh})
 RAZI azi_src azi_n 1k
 
@@ -61,7 +57,7 @@ VLOW low 0 0
 
 * circuit under test
 XMEM sf1out smp1 smp2 sel1 sel2 enrd vbp buf vddh 0 fujev_memory
-XCORE buf out phi1_n enrd vbn vbp vcasn vsat vth sat sat_n load_n az az_n azi_n
+XCORE buf out phi1_n enrd vbn vbp vcasn vsat vth sat load_n az azi_n
 + cmp vddh vdd 0 fujev_core
 XLAT cmp stb_up low low low low low clr sel1 sel2 up dn gain gain_prev vdd 0
 + fujev_latches

@@ -32,17 +32,15 @@ XMEM sf1out smp1 smp2 sel1 sel2 enrd vbp buf vddh 0 fujev_memory
 
 * Comparator on OUT with its auto-zero closed, as in the store, which gives
 * its floating reference a DC point.
-VSAT_N sat_n 0 {vddh}
 VSATP sat 0 0
 VLOAD load_n 0 {vddh}
 VAZ az 0 {vddh}
-VAZ_N az_n 0 0
 VAZI azi_n 0 0
 
 * core under test, reset closed for the first pass
 VPHI phi_src 0 0
 RPHI phi_src phi1_n 1k
-XCORE buf out phi1_n enrd vbn vbp vcasn vsat vth sat sat_n load_n az az_n
+XCORE buf out phi1_n enrd vbn vbp vcasn vsat vth sat load_n az
 + azi_n cmp vddh vdd 0 fujev_core
 CCMP cmp 0 2f
 

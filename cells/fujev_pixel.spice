@@ -1,11 +1,11 @@
 * Fujev pixel
 .subckt fujev_pixel PD TX RST RST_N OVF OVF_N TP VRST VAB SMP1 SMP2 ENFE ENRD
-+ PHI1_N VSAT VTH SAT SAT_N LOAD_N AZ AZ_N AZI_N
++ PHI1_N VSAT VTH SAT LOAD_N AZ AZI_N
 + STB_UP STB_DN STB_SATA STB_SATB CPY STORE CLR UP DN GAIN GAIN_PREV
 + VBN VBP VCASN VDDH VDD VSS
 XFE PD TX RST RST_N OVF OVF_N TP ENFE VRST VAB VBN sf1out VDDH VDD VSS fujev_frontend
 XMEM sf1out SMP1 SMP2 sel1 sel2 ENRD VBP buf VDDH VSS fujev_memory
-XCORE buf out PHI1_N ENRD VBN VBP VCASN VSAT VTH SAT SAT_N LOAD_N AZ AZ_N AZI_N
+XCORE buf out PHI1_N ENRD VBN VBP VCASN VSAT VTH SAT LOAD_N AZ AZI_N
 + cmp VDDH VDD VSS fujev_core
 XLAT cmp STB_UP STB_DN STB_SATA STB_SATB CPY STORE CLR sel1 sel2 UP DN GAIN
 + GAIN_PREV VDD VSS fujev_latches

@@ -3,7 +3,7 @@
 * behind 1 kOhm with 20 ns edges. transfer=0 leaves out the transfer at the
 * start of the frame, as test mode does.
 .subckt fujev_drive TX RST RST_N OVF OVF_N VRST ENFE ENRD SMP1 SMP2
-+ PHI1_N VTH SAT SAT_N LOAD_N AZ AZ_N AZI_N
++ PHI1_N VTH SAT LOAD_N AZ AZI_N
 + STB_UP STB_DN STB_SATA STB_SATB CPY STORE CLR
 + tframe=1m t0=2u transfer=1
 
@@ -45,8 +45,6 @@ RVT vt VTH 1k
 * gain decision
 VSA sa 0 PULSE(0 {vddh} {t0+24u} 20n 20n 4.5u {tframe})
 RSA sa SAT 1k
-VSAN san 0 PULSE({vddh} 0 {t0+24u} 20n 20n 4.5u {tframe})
-RSAN san SAT_N 1k
 VLD ld 0 PULSE({vddh} 0 {t0+24.2u} 20n 20n 0.8u {tframe})
 RLD ld LOAD_N 1k
 
@@ -55,8 +53,6 @@ VP1 p1 0 PULSE({vddh} 0 {t0+29u} 20n 20n 3u {tframe})
 RP1 p1 PHI1_N 1k
 VAZD azd 0 PULSE(0 {vddh} {t0+29u} 20n 20n 3.5u {tframe})
 RAZ azd AZ 1k
-VAZN azn 0 PULSE({vddh} 0 {t0+29u} 20n 20n 3.5u {tframe})
-RAZN azn AZ_N 1k
 VAZI azi 0 PULSE({vddh} 0 {t0+29u} 20n 20n 4u {tframe})
 RAZI azi AZI_N 1k
 

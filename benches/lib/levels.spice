@@ -18,7 +18,7 @@
 * REF carries about 23 fF beside CREF in the drawn core, so VTH moves REF by
 * 0.81 of its step (0.79 to 0.83 over the corners). 14.8 mV gives the 12 mV
 * event threshold and 24.7 mV the 20 mV hysteresis at REF.
-.param vth_rest=1.0 dvth=0.0148 dhys=0.0247
+.param vth_rest=1.0 dvth=0.0159 dhys=0.0265
 * column reference current
 .param iref=0.3u
 * test pulse step for 25 mV at BUF through the 2.6 fF test capacitor

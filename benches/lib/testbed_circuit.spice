@@ -12,13 +12,13 @@ VCOLUMN vddhc VDDH 0
 XCOL vbn vbp vcasn vddhc VSS fujev_column
 
 * frame drive
-XDRV tx rst rst_n ovf ovf_n vrst ENFE ENRD smp1 smp2 phi1_n vth sat sat_n load_n
-+ az az_n azi_n stb_up stb_dn stb_sata stb_satb cpy store clr fujev_drive
+XDRV tx rst rst_n ovf ovf_n vrst ENFE ENRD smp1 smp2 phi1_n vth sat load_n
++ az azi_n stb_up stb_dn stb_sata stb_satb cpy store clr fujev_drive
 + tframe={tframe} t0={t0} transfer={transfer}
 
 * pixel
 XPIX PD tx rst rst_n ovf ovf_n TP vrst vab smp1 smp2 ENFE ENRD phi1_n vsat vth sat
-+ sat_n load_n az az_n azi_n stb_up stb_dn stb_sata stb_satb cpy store clr
++ load_n az azi_n stb_up stb_dn stb_sata stb_satb cpy store clr
 + UP DN GAIN GAIN_PREV vbn vbp vcasn VDDH VDD VSS fujev_pixel
 
 * the column's other pixels, dark, on supply copies
@@ -26,7 +26,7 @@ EVDDHL vddhl VSS VDDH VSS 1
 EVDDL vddl VSS VDD VSS 1
 XPDL VSS pdl sky130_fd_pr__photodiode area=16 perim=16 m={column_rows-1}
 XLOAD pdl tx rst rst_n ovf ovf_n TP vrst vab smp1 smp2 ENFE ENRD phi1_n vsat vth
-+ sat sat_n load_n az az_n azi_n stb_up stb_dn stb_sata stb_satb cpy store clr
++ sat load_n az azi_n stb_up stb_dn stb_sata stb_satb cpy store clr
 + upl dnl gainl prevl vbn vbp vcasn vddhl vddl VSS fujev_pixel_load
 
 * column read lines

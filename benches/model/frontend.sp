@@ -17,8 +17,8 @@ RTP tps tp 1k
 
 * column bias and frame drive
 XCOL vbn vbp vcasn vddh 0 fujev_column
-XDRV tx rst rst_n ovf ovf_n vrst enfe enrd smp1 smp2 phi1_n vth sat sat_n load_n
-+ az az_n azi_n stb_up stb_dn stb_sata stb_satb cpy store clr fujev_drive
+XDRV tx rst rst_n ovf ovf_n vrst enfe enrd smp1 smp2 phi1_n vth sat load_n
++ az azi_n stb_up stb_dn stb_sata stb_satb cpy store clr fujev_drive
 + tframe={tframe} t0={t0}
 
 * photodiode, with the light of each point in the frame before its read
@@ -38,7 +38,7 @@ IL11 light 0 PULSE(0 {q11/tint} {t0+10*tframe+tlight} 20n 20n {tint-20n} 1)
 * driven: S1 until 30 us, then S2 to the end of the read
 XFE pd tx rst rst_n ovf ovf_n tp enfe vrst vab vbn sf1out vddh vdd 0 fujev_frontend
 XMEM sf1out smp1 smp2 sel1 sel2 enrd vbp buf vddh 0 fujev_memory
-XCORE buf out phi1_n enrd vbn vbp vcasn vsat vth sat sat_n load_n az az_n
+XCORE buf out phi1_n enrd vbn vbp vcasn vsat vth sat load_n az
 + azi_n cmp vddh vdd 0 fujev_core
 VSEL1 sel1_src 0 PULSE({vdd} 0 {t0+30u} 20n 20n 6u {tframe})
 RSEL1 sel1_src sel1 1k
