@@ -7,22 +7,26 @@
 * BUF follows the change of level from the frame before. A rising level
 * steps BUF up and OUT down, which only DN can report, and a falling one
 * steps BUF down, which only UP can report. The first two frames are
-* discarded as in test mode, the second at 20 mV below darkness; from
-* frame 2 the frames probe DN and UP in turn. Each polarity starts at 12 mV
-* at BUF and moves by 0.95 mV, doubling until its decision changes, then
+* discarded as in test mode, the second at 25 mV below darkness; from
+* frame 2 the frames probe DN and UP in turn. Each polarity starts at
+* first_step and moves by 0.4 mV, doubling until its decision changes, then
 * halves the bracket until the smallest step that fired and the largest
 * that did not are at most 0.5 mV apart. Every step is the one that BUF
 * made, from its level at the decision to its stored level of the frame
 * before; the level for each target comes from a fit of the steps so far
-* against TP's changes. BUF stays below 8 mV above darkness, because S1's
-* sampling switch bends the steps above about 20 mV. About eight frames
-* suffice when both thresholds lie within 1 mV of 12 mV, and frame_count
-* caps the search. The frames are 50 us long: test mode's 100 us frames
-* decide the same, and the frames bench covers the 1 ms ones.
+* against TP's changes. BUF stays below 12 mV above darkness, because S1's
+* sampling switch bends the steps above about 20 mV. Six to eight frames
+* suffice when both thresholds lie within 1 mV of first_step, and
+* frame_count caps the search. The frames are 50 us long, 14 us past the
+* read, to keep the search short; the frames bench covers 1 ms frames.
 .param tframe=50u t0=2u nframes=24
 * mV at BUF for each volt of TP at tt (25 mV for tp_step), a first guess
 * that the fit over the probes replaces
 .param tp_gain=183.8
+* the first step of each polarity, in mV at BUF, where this design's
+* thresholds lie within about 1 mV at the three corners; a first probe
+* that misses it by more than its move is followed by one at it
+.param first_step=11
 
 * supplies
 VDDH vddh 0 {vddh}
@@ -41,7 +45,7 @@ XTB pd tp up dn gain gain_prev vddh vdd 0 fujev_testbed tframe={tframe} t0={t0}
 + transfer=0
 
 .csparam frame_length={tframe} frame_start={t0} frame_count={nframes}
-.csparam first_gain={tp_gain}
+.csparam first_gain={tp_gain} first_step={first_step}
 
 * The step is capped at 0.2 us, which moved test mode's steps by under
 * 0.05 mV against a 20 ns cap, at under half the time.
@@ -55,15 +59,16 @@ let nmax = frame_count
 let half = 0
 * search state: the largest step that did not fire (lo), the smallest that
 * fired (hi), -1 while unknown, the next target and its move, in mV
+let prior = first_step
 let up_lo = -1
 let up_hi = -1
-let up_next = 12
-let up_move = 0.95
+let up_next = prior
+let up_move = 0.4
 let up_done = 0
 let dn_lo = -1
 let dn_hi = -1
-let dn_next = 12
-let dn_move = 0.95
+let dn_next = prior
+let dn_move = 0.4
 let dn_done = 0
 let wrong = 0
 * fit of the BUF step (mV) against the change of TP level (V)
@@ -130,8 +135,14 @@ while k < nmax
       else
         if dn_hi < 0
           let dn_next = size + dn_move
+          if dn_next < prior
+            let dn_next = prior
+          end
         else
           let dn_next = size - dn_move
+          if dn_next > prior
+            let dn_next = prior
+          end
           if dn_next < 0.25
             let dn_next = 0.25
           end
@@ -165,8 +176,14 @@ while k < nmax
       else
         if up_hi < 0
           let up_next = size + up_move
+          if up_next < prior
+            let up_next = prior
+          end
         else
           let up_next = size - up_move
+          if up_next > prior
+            let up_next = prior
+          end
           if up_next < 0.25
             let up_next = 0.25
           end
@@ -191,12 +208,12 @@ while k < nmax
   if k + 1 >= nmax
     break
   end
-  * Choose the next frame's probe and level. The levels stay below a few
-  * mV above darkness, where S1 is linear: a DN probe that would rise past
-  * 8 mV gives way to an UP probe, or to a return frame that is not judged.
+  * Choose the next frame's probe and level. The levels stay below 12 mV
+  * above darkness, where S1 is linear: a DN probe that would rise past
+  * that gives way to an UP probe, or to a return frame that is not judged.
   let change = 0
   if k = 0
-    let change = -20 / g
+    let change = -25 / g
     let polarity = 0
   end
   if k >= 1
@@ -212,7 +229,7 @@ while k < nmax
     if up_done
       let polarity = 1
     end
-    if polarity > 0 & now + dn_next > 8
+    if polarity > 0 & now + dn_next > 12
       let polarity = -1
       if up_done
         let polarity = 0
@@ -225,7 +242,7 @@ while k < nmax
       let change = (-up_next - b) / g
     end
     if polarity = 0
-      let change = (-20 - now) / g
+      let change = (-25 - now) / g
     end
   end
   let level = level + change

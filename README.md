@@ -16,7 +16,7 @@ The IP is hand-written SPICE in `cells/`, one block a file, simulated with the k
 | Front end | cells/fujev_frontend.spice | TX, RST and OVF transmission gates, CS, FD top-up and test capacitors, anti-blooming clamp, SF1 with a sink gated in its own current |
 | Memory | cells/fujev_memory.spice | SMP1 and SMP2, CS1 and CS2, memory buffer SF2 with one input device per capacitor, selected in the drains, its source gated in its own current |
 | Subtractor | cells/fujev_subtractor.spice | C1 = C2 = 90 fF, cascoded NMOS common-source amplifier over a diode (V* referred to VSS), 100 fF OUT load, CMOS reset switch PHI1 |
-| Comparator | cells/fujev_comparator.spice | input select, CREF, VSAT load, five-transistor OTA with a CMOS auto-zero switch and dummies, AC-coupled auto-zeroed inverter, level shifter |
+| Comparator | cells/fujev_comparator.spice | input select, CREF, VSAT load, five-transistor OTA with a CMOS auto-zero switch and dummies and a small capacitor from its output to REF, AC-coupled auto-zeroed inverter with a dummy on its input, level shifter; AZ_N and SAT_N made inside from AZ and SAT |
 | Core | cells/fujev_core.spice, layout/fujev_core.tcl | subtractor and comparator, drawn in Magic with C1 and C2 in a common-centroid array |
 | Latches | cells/fujev_latches.spice | UP, DN, GAIN and GAIN_PREV, memory selection |
 | Pixel | cells/fujev_pixel.spice | the blocks above with estimated wire loads |
