@@ -24,9 +24,9 @@ XTB pd tp up dn gain gain_prev vddh vdd 0 fujev_testbed tframe={tframe} t0={t0}
 + v(xtb.xdrv.ef) i(v.xtb.xdrv.vef) v(xtb.xdrv.er) i(v.xtb.xdrv.ver)
 + v(xtb.xdrv.s1) i(v.xtb.xdrv.vs1) v(xtb.xdrv.s2) i(v.xtb.xdrv.vs2)
 + v(xtb.xdrv.vt) i(v.xtb.xdrv.vvt) v(xtb.xdrv.sa) i(v.xtb.xdrv.vsa)
-+ v(xtb.xdrv.san) i(v.xtb.xdrv.vsan) v(xtb.xdrv.ld) i(v.xtb.xdrv.vld)
++ v(xtb.xdrv.ld) i(v.xtb.xdrv.vld)
 + v(xtb.xdrv.p1) i(v.xtb.xdrv.vp1) v(xtb.xdrv.azd) i(v.xtb.xdrv.vazd)
-+ v(xtb.xdrv.azn) i(v.xtb.xdrv.vazn) v(xtb.xdrv.azi) i(v.xtb.xdrv.vazi)
++ v(xtb.xdrv.azi) i(v.xtb.xdrv.vazi)
 + v(xtb.xdrv.su) i(v.xtb.xdrv.vsu) v(xtb.xdrv.sd) i(v.xtb.xdrv.vsd)
 + v(xtb.xdrv.cp) i(v.xtb.xdrv.vcp) v(xtb.xdrv.cl) i(v.xtb.xdrv.vcl)
 + v(xtb.xdrv.sta) i(v.xtb.xdrv.vsta) v(xtb.xdrv.stb) i(v.xtb.xdrv.vstb)
@@ -57,7 +57,7 @@ meas tran avg_column avg pcolumn from=$&from to=$&to
 meas tran avg_sat avg psat from=$&from to=$&to
 meas tran avg_ab avg pab from=$&from to=$&to
 let plines = 0 * time
-foreach line txd rs rsn ov ovn rl ef er s1 s2 vt sa san ld p1 azd azn azi su sd cp cl sta stb st
+foreach line txd rs rsn ov ovn rl ef er s1 s2 vt sa ld p1 azd azi su sd cp cl sta stb st
   let plines = plines - v(xtb.xdrv.$line) * i(v.xtb.xdrv.v$line)
 end
 meas tran avg_lines avg plines from=$&from to=$&to

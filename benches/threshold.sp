@@ -8,25 +8,26 @@
 * steps BUF up and OUT down, which only DN can report, and a falling one
 * steps BUF down, which only UP can report. The first two frames are
 * discarded as in test mode, the second at 25 mV below darkness; from
-* frame 2 the frames probe DN and UP in turn. Each polarity starts at
-* first_step and moves by 0.4 mV, doubling until its decision changes, then
+* frame 2 the frames probe DN and UP in turn. Each polarity starts at its
+* first step and moves by 0.4 mV, doubling until its decision changes, then
 * halves the bracket until the smallest step that fired and the largest
 * that did not are at most 0.5 mV apart. Every step is the one that BUF
 * made, from its level at the decision to its stored level of the frame
 * before; the level for each target comes from a fit of the steps so far
 * against TP's changes. BUF stays below 12 mV above darkness, because S1's
 * sampling switch bends the steps above about 20 mV. Six to eight frames
-* suffice when both thresholds lie within 1 mV of first_step, and
+* suffice when both thresholds lie within 1 mV of their first steps, and
 * frame_count caps the search. The frames are 50 us long, 14 us past the
 * read, to keep the search short; the frames bench covers 1 ms frames.
 .param tframe=50u t0=2u nframes=24
 * mV at BUF for each volt of TP at tt (25 mV for tp_step), a first guess
 * that the fit over the probes replaces
 .param tp_gain=183.8
-* the first step of each polarity, in mV at BUF, where this design's
-* thresholds lie within about 1 mV at the three corners; a first probe
-* that misses it by more than its move is followed by one at it
-.param first_step=11
+* the first step of each polarity, in mV at BUF, near where this design's
+* thresholds lie at the three corners (UP 11.3 to 11.6 mV, DN 10.2 to
+* 11.1 mV); a first probe that misses it by more than its move is followed
+* by one at it
+.param first_up=11.5 first_dn=10.7
 
 * supplies
 VDDH vddh 0 {vddh}
@@ -45,7 +46,7 @@ XTB pd tp up dn gain gain_prev vddh vdd 0 fujev_testbed tframe={tframe} t0={t0}
 + transfer=0
 
 .csparam frame_length={tframe} frame_start={t0} frame_count={nframes}
-.csparam first_gain={tp_gain} first_step={first_step}
+.csparam first_gain={tp_gain} first_up={first_up} first_dn={first_dn}
 
 * The step is capped at 0.2 us, which moved test mode's steps by under
 * 0.05 mV against a 20 ns cap, at under half the time.
@@ -59,15 +60,14 @@ let nmax = frame_count
 let half = 0
 * search state: the largest step that did not fire (lo), the smallest that
 * fired (hi), -1 while unknown, the next target and its move, in mV
-let prior = first_step
 let up_lo = -1
 let up_hi = -1
-let up_next = prior
+let up_next = first_up
 let up_move = 0.4
 let up_done = 0
 let dn_lo = -1
 let dn_hi = -1
-let dn_next = prior
+let dn_next = first_dn
 let dn_move = 0.4
 let dn_done = 0
 let wrong = 0
@@ -135,13 +135,13 @@ while k < nmax
       else
         if dn_hi < 0
           let dn_next = size + dn_move
-          if dn_next < prior
-            let dn_next = prior
+          if dn_next < first_dn
+            let dn_next = first_dn
           end
         else
           let dn_next = size - dn_move
-          if dn_next > prior
-            let dn_next = prior
+          if dn_next > first_dn
+            let dn_next = first_dn
           end
           if dn_next < 0.25
             let dn_next = 0.25
@@ -176,13 +176,13 @@ while k < nmax
       else
         if up_hi < 0
           let up_next = size + up_move
-          if up_next < prior
-            let up_next = prior
+          if up_next < first_up
+            let up_next = first_up
           end
         else
           let up_next = size - up_move
-          if up_next > prior
-            let up_next = prior
+          if up_next > first_up
+            let up_next = first_up
           end
           if up_next < 0.25
             let up_next = 0.25
