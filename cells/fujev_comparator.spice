@@ -127,10 +127,11 @@ XDMP ref az_d ref VDDH sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.12 as=0.12 p
 * gain times that; with the drawn wiring alone (about 0.01) it was still
 * moving when the inverter stored its zero half a microsecond later, and the
 * rest read as a DN bias of 2 to 3 mV at ss_cold. The capacitor speeds that
-* settling and the settling after each VTH step about fourfold and cuts the
+* settling and the settling after each VTH step about threefold and cuts the
 * OTA's gain at the decision to about 20. Where the OTA settles is unchanged:
 * it balances where OUT meets the stepped REF, so the threshold stays the
-* VTH step over REF's capacitance, which includes this one (levels.spice).
+* VTH step times CREF's share of REF's capacitance, which now includes this
+* capacitor (dvth in levels.spice).
 XCK oota ref sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
 
 * coupled inverter
@@ -149,12 +150,13 @@ XAZI invin AZI_N invout VDDH sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 a
 * charge of the rest of AZI_N's rise, VDDH less 0.4 V, on the inverter
 * input, through its gate and riser beside the input. The dummy, both ends
 * on the input, turns on after that, as azi falls through this inverter's
-* delay, and takes charge back through its gate on both sides. Its gate
-* swings by VDD, 0.55 to 0.63 of the switch's share over the corners, which
-* matches the dummy's two sides against the switch's one: driven from VDDH
-* the same dummy took back 1.7 times the switch's charge and left a DN bias
-* of 2.5 mV. Both ends of the dummy are the input, so it cannot leak across
-* when the input rises above VDD while gated.
+* delay, and takes charge back through its gate on both sides. Driven from
+* VDDH the same dummy took back 1.7 times the switch's charge and left a DN
+* bias of 2.5 mV; its gate now swings by VDD, 0.545 of VDDH at every corner,
+* so it takes back about the switch's charge, and the ratio holds over the
+* corners because both follow the supplies. Both ends of the dummy are the
+* input, so it cannot leak across when the input rises above VDD while
+* gated.
 * minimum thick oxide on VDD, input swings to VDDH
 XAIN azi AZI_N VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * minimum thick oxide on VDD, input swings to VDDH
