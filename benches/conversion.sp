@@ -20,8 +20,8 @@ VAB vab 0 {vab_level}
 XCOL vbn vbp vcasn vddh 0 fujev_column
 
 * frame drive
-XDRV tx rst ovf vrst enfe enrd smp1 smp2 phi1_n vth sat sat_n load_n
-+ az az_n azi_n stb_up stb_dn stb_sata stb_satb cpy store clr fujev_drive
+XDRV tx rst ovf vrst enfe enrd smp1 smp2 phi1_n vth sat load_n
++ az azi_n stb_up stb_dn stb_sata stb_satb cpy store clr fujev_drive
 + tframe={tframe} t0={t0}
 
 * test pulse of four test-mode steps in the third frame, back to rest while
