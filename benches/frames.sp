@@ -38,10 +38,14 @@ XTB pd tp up dn gain gain_prev vddh vdd 0 fujev_testbed tframe={tframe} t0={t0}
 * frame constants for the readout
 .csparam frame_length={tframe} frame_start={t0} frame_count={nframes}
 
-* The step is capped at 0.1 us. A 1 us cap left BUF 10 mV off at ff_hot, and
-* at 0.2 us the GAIN_PREV latch flipped at ss_cold between two time steps
-* with nothing driving it, a numerical flip that 0.1 us avoids.
-.tran 20n {t0+nframes*tframe} 0 0.1u
+* Gear integration, with the step capped at 1 us. Trapezoidal steps left BUF
+* 10 mV off at ff_hot under a 1 us cap, and at 0.2 us flipped the GAIN_PREV
+* latch at ss_cold between two steps with nothing driving it. Gear at 1 us
+* decided every frame right at every corner with the decided and stored BUF
+* of each static frame within 0.05 mV, in about half the time of
+* trapezoidal steps under a 0.1 us cap.
+.options method=gear
+.tran 20n {t0+nframes*tframe} 0 1u
 .save v(up) v(dn) v(gain) v(gain_prev) v(vdd) v(xtb.xpix.buf) v(xtb.xpix.out)
 + v(xtb.xpix.xcore.xcmp_ref)
 
