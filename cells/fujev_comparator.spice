@@ -5,7 +5,7 @@
 * Both input selects are CMOS rather than PMOS alone, because a PMOS with its
 * well on VDDH needs about 1.4 V of gate drive at BUF's low end of 1.2 V.
 
-* SAT's complement, made here from SAT alone (R22)
+* SAT's complement, made here from SAT alone
 * SAT_N follows SAT by about a nanosecond, so at each edge of SAT both
 * selects conduct for that long and join OUT to BUF through two minimum
 * switches. That happens at 24 us and 28.5 us of the frame, after both
@@ -65,7 +65,7 @@ XLDM mir mir VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2
 * long channel for output resistance
 XLDO oota mir VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* AZ's complements, made here from AZ alone (R22)
+* AZ's complements, made here from AZ alone
 * When AZ falls, REF must be cut off from the OTA output before a dummy
 * takes its charge from REF, or the dummy's charge comes through the switch
 * from the OTA instead. AZ turns off the NMOS half first (at tt and ss_cold
@@ -108,7 +108,7 @@ XDMP ref az_d ref VDDH sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.12 as=0.12 p
 * Before the first auto-zero after power-up the inverter input floats, so
 * CMP means nothing until then and the first frame is discarded.
 
-* Second stage (R27)
+* Second stage
 * The decision is the coupled inverter's trip against the zero it stored as
 * AZI_N rose, so any charge that reaches its input after its switch opens
 * moves the decision by that charge over CC at the OTA output, and by that

@@ -167,3 +167,63 @@ The first cut (schematic, three corners) was read against the specification by a
      - Breaks the two-supply requirement
      - The amplifier is an NMOS input over a diode, so V* is referred to VSS and the IP needs no VAMP line and no regulator. No loop or self-biased block was added, so there is no start-up bench.
      - frames drops VDDH by 7 mV between two static frames and restores it, at every corner: no event across either step at any corner
+
+Review of the signed-off pixel
+------------------------------
+
+The signed-off pixel (core drawn and extracted, model, sequencer and flow, three corners) was read by a reader with no part in it, with the question of how it behaves in an array and in use beyond its benches, and run against a light sequence kept from the design at eight corners. Each finding has a failing case worked from the netlists and the kit's device figures, or seen in a run. R20, R21, R24 and R25 concern the column and are not yet mended. Results are from the run named in the README's results table unless a row names its own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, result
+   * - R20
+     - UP, DN, GAIN and GAIN_PREV are always-on inverters with no row select, so 120 pixels on one column line short the supplies wherever they disagree.
+     - Breaks use in any array
+     - Not mended yet. A row select onto shared column lines, a column sense and a sequencer that scans the rows are the next work.
+     - None yet (listed in signoff/pending)
+   * - R21
+     - The shared lines are loaded as one column and driven as if each column had its own source. Over a 160 x 120 array the reset line carries about 2.2 nF, so the reset level would follow the array's light.
+     - Breaks function at array scale unless the drive is stated
+     - Not mended yet. The datasheet must state each line's load and the drive that the benches assume, and a bench must run with part of the column lit.
+     - None yet (listed in signoff/pending)
+   * - R22
+     - The complementary pairs came from ideal, aligned sources. The auto-zero's dummy cancelled its switch's charge only if AZ_N turned the PMOS off before AZ fell, about 13 ns with 20 ns edges, and a lagging AZ_N left about 15 mV on REF. The first transfer rose on the same cycle as OVF opened.
+     - Breaks function with a real driver
+     - Every pair is made inside the pixel from one line. The comparator makes SAT_N and AZ_N with local inverters, with the auto-zero's PMOS dummy on a second, slower inverter so it turns on only after the switch is off. The front end makes RST_N and OVF_N with one inverter and drives each pair's NMOS through a second, so the PMOS always opens first and the NMOS's falling gate cancels its charge (doc/failures/frontend-complement-order.md). TX rises one 0.1 us cycle after OVF opens in the RTL, the benches' drive and the model, which counts a transfer within a cycle of OVF opening as a protocol error.
+     - threshold, test_mode and frames at every corner, and the sequencer bench: thresholds within 12 +- 3 mV and no wrong event at any corner (README results); the sequencer bench 0 failures and 0 protocol errors, where the RTL with the old transfer timing gave 62
+   * - R23
+     - At ff_hot the photodiode's dark current gives about 134 electrons rms of shot noise a frame, and near the top of S1 at tt photon shot noise puts the threshold near 3 sigma, while no figure counted either.
+     - Degrades function, false events in static scenes
+     - The model draws photon and dark shot noise from its own seed. The model bench runs 2000 static 1 ms frames at five light levels and prints the threshold's margin in sigma and the false-event rate per pixel and frame. The datasheet states both and what you can do where the margin is small.
+     - model at every corner: the worst margin is at the top of S1 (see the datasheet's noise section for the figures of the run behind the README)
+   * - R24
+     - While run is low the pixel keeps integrating and the discard counter is not cleared, so the first frame after a pause reports every lit pixel.
+     - Breaks function after any pause
+     - Not mended yet.
+     - None yet (listed in signoff/pending)
+   * - R25
+     - The frame timing exists twice, in the RTL and in the benches' hand-written drive, and nothing checks that they agree.
+     - Undermines every transistor row
+     - Not mended yet. The new STEP line and the later first transfer were written into both by hand.
+     - None yet (listed in signoff/pending)
+   * - R26
+     - make crossings printed no S2/S1 at any crossing, while the pending list named only one. fullscale printed its figures only when every check held, and its runs may also have met signoff's time-out under 35 runs at once.
+     - Undermines row 3 beyond the three corners
+     - fullscale prints every figure it finds and names each failed check on a miss line, the corner table lists each run's misses, simulator errors and runs that printed nothing, make crossings clears its folder first, and fullscale has a 60-minute limit (doc/failures/fullscale-crossings-record.md).
+     - make crossings, recorded in doc/crossings.md
+   * - R27
+     - A step of about 0.8 fC in S2 right after the change from S1 decoded ON at ff_hot. The coupled inverter's auto-zero switch lifted its input by 64 to 76 mV as it opened, so UP fired a few millivolts from balance.
+     - Breaks function at a locked corner
+     - A dummy on the inverter input driven from AZI_N through an inverter on VDD, CC raised from 20 to 52 fF, and 4.7 fF from the OTA output to REF so the OTA settles before the inverter stores its zero. The VTH steps were re-set for REF's new load (15.9 and 26.5 mV). doc/failures/comparator-inverter-switch-lift.md has the thresholds before and after.
+     - threshold at every corner and over ten mismatch seeds, and frames with a sub-threshold step after each gain change at every corner (README results and doc/mismatch.md)
+   * - R28
+     - VSAT was one fixed level while S1's dark level moves by 0.77 V over the corners, so S1's window closed at fs, 70 C and high supplies and outran S1's full well at sf, 0 C and low supplies.
+     - Degrades function, the high gain lost at one end
+     - VSAT comes from a dark reference pixel in each column (cells/fujev_vsat.spice): a shielded front end and memory on the column's lines whose test capacitor takes a fixed charge from the STEP line, buffered onto the VSAT line while ENRD is high. VSAT then sits about 3.4 fC of light below S1's dark level at every corner (doc/failures/vsat-fixed-level.md, vsat-step-after-bend.md).
+     - fullscale at every corner and make crossings at every crossing, fs at 70 C with high supplies and sf at 0 C with low supplies included: S1's window at least 2 fC, the gain switching before S1 bends, and S2/S1 of 30 or more everywhere (doc/crossings.md)

@@ -12,6 +12,10 @@ The read phase starts when ENRD enables the memory buffer SF2, the subtraction a
 
 The comparator then chooses the gain of the current frame. BUF reads S1 and REF is loaded from VSAT. Strobe A gives S2 when S1 is below VSAT. VTH is raised by 20 mV at REF and strobe B gives S2 when S1 is below VSAT plus 20 mV. GAIN takes strobe A when GAIN_PREV is S1 and strobe B when it is S2, so a pixel that sits at VSAT holds its gain. Finally BUF reads the chosen signal and the amplifier and comparator are reset and auto-zeroed in turn, which stores the current frame on X and the amplifier's reset level, with the OTA's offset, on REF.
 
+The comparator's second stage is an auto-zeroed inverter coupled from the OTA's output through 52 fF. A dummy on the inverter's input, driven from AZI_N through an inverter on VDD, takes back the charge that the inverter's auto-zero switch leaves as it opens, and 4.7 fF from the OTA's output to REF lets the OTA settle before the inverter stores its zero. The decision therefore sits at the OTA's balance, and each polarity's threshold at BUF stays within 12 +- 3 mV at every corner. The pixel makes every complementary gate it needs from one line, so the order in which the halves of each switch open is set inside the pixel and not by the array's line drivers.
+
+VSAT comes from a dark reference pixel in each column (fujev_vsat). It is a shielded photodiode of the pixel's size with copies of the pixel's front end and memory on the same lines. Its test capacitor is driven by the STEP line, which falls by 1.3 V at 2.5 us and returns during the reset, so it takes about 3.4 fC off the reference's FD. A unity-gain buffer (fujev_vsat_buffer, about 29 uA while ENRD is high) copies the reference's S1 onto the column's VSAT line. VSAT therefore sits that charge below S1's dark level in the same frame, through the same followers and with the same reset and dark charge as every pixel of the column. A fixed VSAT cannot do this, because S1's dark level moves by about 0.77 V over the corners and crossings. The reference draws about 2.1 uW a column at tt, 0.018 uW for each of its 120 pixels.
+
 The sequencer reads UP, DN, GAIN and GAIN_PREV through the column after ENRD falls and decodes each frame as follows.
 
 | GAIN_PREV | GAIN | UP | DN | Event |
@@ -28,18 +32,18 @@ The sequencer reads UP, DN, GAIN and GAIN_PREV through the column after ENRD fal
 |---|---|---|---|
 | PD | analog | about 1.6 V after reset | photodiode cathode (the photodiode is outside the cell) |
 | TX | input | 0, VTXL, VTXH | transfer gate |
-| RST, RST_N | input | 0/VDDH | reset transmission gate |
-| OVF, OVF_N | input | 0/VDDH | overflow transmission gate |
+| RST | input | 0/VDDH | reset transmission gate, complements made inside |
+| OVF | input | 0/VDDH | overflow transmission gate, complements made inside |
 | TP | input | 0 to 0.2 V | test pulse onto FD through 2.6 fF |
 | VRST | input | 1.0 V then 2.6 V | reset line, flush and reset levels |
 | SMP1, SMP2 | input | 0/VDDH | memory sampling of S1 and S2 |
 | ENFE, ENRD | input | 0/VDDH | front-end and read enables, which gate the pixel's own currents |
 | PHI1_N | input | 0/VDDH | amplifier reset, active low |
-| VSAT | input | 1.93 V | gain switch point at BUF |
+| VSAT | input | from the column's fujev_vsat | gain switch point at BUF, about 3.4 fC of light below S1's dark level |
 | VTH | input | 1.0 V rest | bottom plate of CREF, stepped for the thresholds |
-| SAT, SAT_N | input | 0/VDDH | comparator input from BUF instead of OUT |
+| SAT | input | 0/VDDH | comparator input from BUF instead of OUT, complement made inside |
 | LOAD_N | input | 0/VDDH | loads REF from VSAT, active low |
-| AZ, AZ_N | input | 0/VDDH | OTA auto-zero |
+| AZ | input | 0/VDDH | OTA auto-zero, complements made inside |
 | AZI_N | input | 0/VDDH | inverter auto-zero, active low |
 | STB_UP, STB_DN, STB_SATA, STB_SATB | input | 0/VDD | latch strobes |
 | CPY | input | 0/VDD | GAIN_PREV takes GAIN |
@@ -52,7 +56,7 @@ The sequencer reads UP, DN, GAIN and GAIN_PREV through the column after ENRD fal
 | VDD | supply | 1.8 V +- 10% | latch supply |
 | VSS | supply | 0 V | ground |
 
-Every line marked as a level (VRST, VSAT, VTH at rest, VAB) draws no DC current, so one source can serve the whole array. A step of VDDH between two frames gives no event, because V* is referred to VSS and the bias lines follow VDDH through their masters.
+The level lines VRST, VTH at rest and VAB draw no DC current. VSAT and STEP belong to each column, because VSAT comes from the column's dark reference. A step of VDDH between two frames gives no event, because V* is referred to VSS and the bias lines follow VDDH through their masters.
 
 CLR only forces the memory selection to S1 and clears no latch.
 
@@ -62,9 +66,10 @@ CLR only forces the memory selection to S1 and clears no latch.
 |---|---|---|
 | VRST | 2.6 V, 1.0 V during the flush | FD and CS reset level |
 | VTXL, VTXH | 0.9 V, 2.4 V | TX barrier during integration, and transfer |
-| VSAT | 1.93 V | S1's switch point, 9.1 fC at ss_cold and 2.0 fC of light above the dark pedestal at ff_hot |
+| VSAT | from the column's dark reference | S1's switch point, about 3.4 fC of light below S1's dark level at every corner |
+| STEP | 1.3 V, 0 V from 2.5 to 10 us | the dark reference's test capacitor (2.6 fF), which takes about 3.4 fC off its FD |
 | VAB | 1.8 V | anti-blooming clamp gate, holds FD at 0.93 to 1.14 V under 200 fC |
-| VTH steps | 14.8 mV for the event threshold, 24.7 mV for the hysteresis | VTH moves REF by 0.81 of its step (0.79 to 0.83 over the corners), because REF carries about 23 fF beside CREF in the drawn core, so REF steps by 12 mV and 20 mV |
+| VTH steps | 15.9 mV for the event threshold, 26.5 mV for the hysteresis | VTH moves REF by about 0.75 of its step, because REF carries its wiring in the drawn core and the 4.7 fF capacitor from the OTA output beside CREF, so REF steps by 12 mV and 20 mV |
 | IREF | 0.3 uA | the column masters run at four times IREF in four copies of the pixel device, so each pixel sink and source carries 0.3 uA (the amplifier's source 0.45 uA) |
 | TP step | 0.136 V | 25 mV at BUF at tt (23 to 26 mV over the corners) |
 
@@ -76,7 +81,8 @@ Times are from the start of the frame, at 1000 frames a second. Lines not listed
 |---|---|
 | 0 to 5 | OVF off |
 | 0 to 9 | ENFE on |
-| 0 to 2 | TX at VTXH, transfer (left out in test mode) |
+| 0.1 to 2 | TX at VTXH, transfer (left out in test mode), one cycle after OVF opens |
+| 2.5 to 10 | STEP at 0 V (the column reference's fixed charge) |
 | 2.5 | test mode: TP steps |
 | 3 to 4.9 | SMP1, S1 sampled |
 | 5 to 6 | TX at VTXH, second transfer with OVF on |
@@ -108,6 +114,7 @@ The sequencer (rtl/fujev_sequencer.sv, module fujev_sequencer) runs the frame ti
 | tx_barrier, tx_transfer | output | TX at VTXL or at VTXH; both low puts TX at 0 V, which the sequencer never does |
 | rst, flush | output | RST, and VRST at 1.0 V in place of 2.6 V |
 | ovf, tp | output | OVF, and TP at +0.136 V in place of 0 |
+| step | output | STEP at 0 V in place of its 1.3 V rest, for the column's dark reference |
 | enfe, enrd, smp1, smp2 | output | enables and memory sampling |
 | phi1_n, az, azi_n | output | amplifier reset and the two auto-zeros, opening in that order |
 | vth_up, vth_down, vth_hys | output | VTH at rest plus the event step, minus the event step, or plus the hysteresis step |
@@ -116,7 +123,7 @@ The sequencer (rtl/fujev_sequencer.sv, module fujev_sequencer) runs the frame ti
 | event_valid | output | one-cycle pulse 36 us into each frame whose event is reported |
 | event_on, event_off | output | the decoded event, held from that pulse to the next |
 
-The pixel lines on VDDH (RST, OVF, ENFE, ENRD, SMP1, SMP2, PHI1_N, SAT, LOAD_N, AZ and AZI_N) are driven through level shifters outside the sequencer, which also give the complements RST_N, OVF_N, SAT_N and AZ_N. TX, VRST, TP and VTH are analog multiplexers selected by the sequencer's outputs, between the levels of the table above. The strobes, CPY, STORE and CLR are on VDD and go to the pixel directly. The level shifters and multiplexers are not part of this IP and were not simulated, because the transistor benches drive the pixel lines from sources through 1 kOhm with 20 ns edges.
+The pixel lines on VDDH (RST, OVF, ENFE, ENRD, SMP1, SMP2, PHI1_N, SAT, LOAD_N, AZ and AZI_N) are driven through level shifters outside the sequencer. The pixel makes every complement it needs from these lines, so a lagging line driver cannot misalign a pair. TX, VRST, TP, STEP and VTH are analog multiplexers selected by the sequencer's outputs, between the levels of the table above. The strobes, CPY, STORE and CLR are on VDD and go to the pixel directly. The level shifters and multiplexers are not part of this IP and were not simulated, because the transistor benches drive the pixel lines from sources through 1 kOhm with 20 ns edges.
 
 Between frames, in reset and while run is low, TX rests at the barrier, OVF is on and every other line is inactive, so the pixel integrates. After reset the first two frames are not reported, because the first gain decision comes before the comparator's first auto-zero. In test mode TP runs a cycle of four frames at 0, +a, 0 and 0, entered at its last 0, so a test run that starts with the sequencer gives TP at 0, 0, +a, 0, 0.
 

@@ -18,7 +18,9 @@ These notes record where the pixel differs from its plan, and why, and how the b
 | Comparator input select | PMOS | CMOS | A PMOS with its well on VDDH lacks gate drive at BUF's low end of 1.2 V |
 | Comparator inverter | AC-coupled, auto-zeroed | the same, with a PMOS header off while ENRD is low | The idle OTA output left the inverter near its trip point, drawing 0.6 uA all frame |
 | Memory selection | by GAIN and GAIN_PREV | SEL2 = not CLR and (GAIN if STORE, else GAIN_PREV), with CLR held high through SAT | The selection must not follow GAIN while a SAT strobe is writing it, or BUF would move during the strobe |
-| VSAT | 0.35 V below dark BUF | 1.93 V | S1's switch point sits at 9.1 fC at ss_cold, under the point where S1 bends, and leaves 2.0 fC of light above the dark charge at ff_hot. A fixed level cannot give ff_hot more, because S1's gain is 54 mV/fC at ss_cold and 83 mV/fC at ff_hot |
+| VSAT | 0.35 V below dark BUF | from a dark reference pixel in each column, about 3.4 fC of light below S1's dark level | A fixed level (1.93 V) left S1's window at nothing at fs, 70 C and high supplies and beyond S1's full well at sf, 0 C and low supplies, because S1's dark level moves by 0.77 V over the corners and crossings (R28). The reference follows FD's capacitance, the followers and the dark charge of the frame. REF is now loaded 0.1 to 0.3 V above V*, where the gain decision sits 10 to 60 mV from the loaded REF (doc/failures/comparator-gain-decision-offset.md), which the STEP level of 1.3 V allows for |
+| Complementary lines | RST_N, OVF_N, SAT_N, AZ_N from the array's drivers | made inside the pixel from RST, OVF, SAT and AZ | A driver that lags one line of a pair left the dummy of the auto-zero switch uncancelled, about 15 mV on REF (R22). The front end's PMOS opens first through one inverter and its NMOS through a second, and the comparator's PMOS dummy follows a slower inverter |
+| Second stage | inverter coupled through 20 fF | 52 fF, a dummy on the inverter input from AZI_N through an inverter on VDD, 4.7 fF from the OTA output to REF | The inverter's auto-zero switch lifted its input by 64 to 76 mV, which left UP only a few millivolts of its 12 mV at ff_hot (R27) |
 | Anti-blooming | none | an NMOS clamp from the reset line to FD, gate on VAB at 1.8 V | Light beyond S2's full scale took FD and the photodiode below the range in which the chain settles, and the decided and stored BUF differed (R17). Under 200 fC the clamp holds FD at 0.93 V (ss_cold) to 1.14 V (ff_hot) |
 | Sampling switches | minimum | l=1 | With SF1OUT parked at VDDH, a saturated sample near VSS leaked 127 pA through a 0.5 um switch at ff_hot |
 
@@ -28,7 +30,7 @@ The configuration sets `gmin=1e-15`, because the default gmin across every MOS j
 
 At ss_cold the operating points of test_mode and frames converge only through ngspice's transient fallback. Both benches start the latches from `.ic` and decide every frame right at that corner, but other floating nodes may start unsettled.
 
-The frame benches that integrate real 1 ms frames cap the time step, at 0.1 us in frames and 0.2 us in fullscale. With a 0.2 us cap in frames, a latch at ss_cold flipped between two steps with nothing driving it (doc/failures/frames-latch-flip-long-step.md). The cap avoids the hazard but does not remove it: a latch with more charge on its storage nodes would.
+The frame benches that integrate real 1 ms frames cap the time step. frames and the model bench's pixel sequence use Gear integration with a 1 us cap, fullscale trapezoidal steps under 0.2 us. With trapezoidal steps under a 0.2 us cap in frames, a latch at ss_cold flipped between two steps with nothing driving it (doc/failures/frames-latch-flip-long-step.md). Gear integration held it at 1 us, with the decided and stored BUF of every static frame within 0.05 mV, in about half the time. The scene, power and threshold benches cap trapezoidal steps at 0.2 us, which gave the same events, power and BUF steps at tt as their former 20 ns and 50 ns caps. A latch with more charge on its storage nodes would remove the hazard rather than avoid it.
 
 ## The column in the benches
 

@@ -8,3 +8,5 @@ The flip is numerical. The same deck with the step capped at 0.1 us, or with Gea
 
 ## Fix
 frames caps its step at 0.1 us, which costs about 30% more run time than 0.2 us. A latch with more charge on its storage nodes, or Gear integration for every deck, would remove the hazard rather than avoid it.
+
+Later, to bring CI's cost down, frames and the model bench's pixel sequence moved to Gear integration with a 1 us cap. frames then decided every frame right at tt, ss_cold and ff_hot, with the decided and stored BUF of each static frame within 0.05 mV, in about half the time of trapezoidal steps under 0.1 us.
