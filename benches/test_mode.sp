@@ -23,8 +23,8 @@ XTB pd tp up dn gain gain_prev vddh vdd 0 fujev_testbed tframe={tframe} t0={t0}
 * frame constants for the readout
 .csparam frame_length={tframe} frame_start={t0} frame_count={nframes}
 
-* The step is capped at 0.2 us, which moved the BUF steps by under 0.05 mV
-* against a 20 ns cap, at under half the time.
+* The step is capped at 0.2 us, which moved the BUF steps at tt by about
+* 0.1 mV against a 20 ns cap, in about half the time.
 .tran 20n {t0+nframes*tframe} 0 0.2u
 .save v(up) v(dn) v(gain) v(gain_prev) v(vdd) v(xtb.xpix.buf) v(xtb.xpix.out)
 + v(xtb.xpix.xcore.xcmp_ref) v(xtb.enrd) v(xtb.stb_dn)
