@@ -63,7 +63,7 @@ XCM1 sf1n 0 sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 * sees BUF's real source impedance. The copy is the schematic core, because
 * the drawn core's extraction renames its devices.
 XMEM2 sflevel smpweak 0 lon 0 on vbp buf2 vddh 0 fujev_memory
-XCORE2 buf2 out2 on on vbn vbp vcasn vsats vths 0 on on 0 on on cmp2 vddh vdd 0
+XCORE2 buf2 out2 on on vbn vbp vcasn vsats vths 0 on 0 on cmp2 vddh vdd 0
 + noise_core
 RHOLD2 xcore2.xsub.x out2 1e11 noisy=0
 

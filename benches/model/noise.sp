@@ -36,7 +36,7 @@ XCM1 sf1n 0 sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 * memory buffer and amplifier in the decision
 * A noiseless 100 GOhm from X to OUT holds X at V*, with its pole under 20 Hz.
 XMEM2 sflevel smpweak 0 lon 0 on vbp buf2 vddh 0 fujev_memory
-XCORE2 buf2 out2 on on vbn vbp vcasn vsats vths 0 on on 0 on on cmp2 vddh vdd 0
+XCORE2 buf2 out2 on on vbn vbp vcasn vsats vths 0 on 0 on cmp2 vddh vdd 0
 + noise_core
 RHOLD2 xcore2.xsub.x out2 1e11 noisy=0
 CWBUF2 buf2 0 3f
