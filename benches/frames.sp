@@ -13,21 +13,22 @@ VDDH vddh 0 PWL(0 {vddh} {tdrop} {vddh} {tdrop+1u} {vddh-0.007} {trestore} {vddh
 VDD vdd 0 {vdd}
 
 * Light, one level for each integration, switched while the reset is on.
-* S1 steps of 2 fC and 0.9 fC, to S2 at 20 fC and a step of about 0.85 fC
-* in S2 right after the change (BUF about -8 mV, below the threshold), back
-* to S1 and a step of about 0.12 fC in S1 right after that change (BUF about
-* -8 mV), to S2 again and a step of about -0.85 fC in S2 (BUF about +8 mV),
-* then two frames at about 260 fC, twice the full scale of S2, and a drop to
-* 60 fC.
+* S1 steps of 2 fC and 0.9 fC, to S2 at 20 fC and a step of about 1 fC in
+* S2 right after the change (BUF about -8 mV at tt, below the threshold),
+* back to S1 and a step of about 0.12 fC in S1 right after that change (BUF
+* about -8 mV at tt), to S2 again and a step of about -1 fC in S2 (BUF about
+* +8 mV at tt), then two frames at about 260 fC, twice the full scale of S2,
+* and a drop to 60 fC. The steps at BUF follow each gain's conversion: about
+* 6 mV at ss_cold and 9 to 10 mV at ff_hot.
 .param tsw=9.5u
 IPHOT pd 0 PWL(0 0 {t0+4*tframe+tsw} 0 {t0+4*tframe+tsw+10n} 2p
 + {t0+5*tframe+tsw} 2p {t0+5*tframe+tsw+10n} 1.1p {t0+6*tframe+tsw} 1.1p
-+ {t0+6*tframe+tsw+10n} 20p {t0+7*tframe+tsw} 20p {t0+7*tframe+tsw+10n} 20.85p
-+ {t0+8*tframe+tsw} 20.85p {t0+8*tframe+tsw+10n} 1.1p
++ {t0+6*tframe+tsw+10n} 20p {t0+7*tframe+tsw} 20p {t0+7*tframe+tsw+10n} 21.05p
++ {t0+8*tframe+tsw} 21.05p {t0+8*tframe+tsw+10n} 1.1p
 + {t0+9*tframe+tsw} 1.1p {t0+9*tframe+tsw+10n} 1.22p
 + {t0+10*tframe+tsw} 1.22p {t0+10*tframe+tsw+10n} 20p
-+ {t0+11*tframe+tsw} 20p {t0+11*tframe+tsw+10n} 19.15p
-+ {t0+12*tframe+tsw} 19.15p {t0+12*tframe+tsw+10n} 260p
++ {t0+11*tframe+tsw} 20p {t0+11*tframe+tsw+10n} 18.95p
++ {t0+12*tframe+tsw} 18.95p {t0+12*tframe+tsw+10n} 260p
 + {t0+14*tframe+tsw} 260p {t0+14*tframe+tsw+10n} 60p
 + {t0+15*tframe+tsw} 60p {t0+15*tframe+tsw+10n} 0)
 XPD pd 0 fujev_photodiode iph=0
