@@ -11,7 +11,7 @@ set draws 300
 set discard 2
 set static_frames 2000
 
-foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER SIGNOFF_TEMP} {
+foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER SIGNOFF_TEMP SIGNOFF_VDDH} {
     if {![info exists ::env($name)] || $::env($name) eq ""} { fail "$name is not set" }
 }
 set root [pwd]
@@ -27,7 +27,6 @@ proc level {name} {
     }
     return $value
 }
-set vsat [level vsat_level]
 set tp_step [level tp_step]
 
 # Write a deck: title, models and blocks, library files, then the body
@@ -113,11 +112,15 @@ close $init
 cd $work
 
 if {[catch {
+    # VSAT from the column's dark reference
+    set vsat [model_vsat [simulate vsat $loaded] $::env(SIGNOFF_VDDH)]
+    set level [list vsat_column $vsat]
+
     # front end and memory, and S1 where the sequence changes to S2
-    set short [simulate frontend $lib]
-    set dark [simulate dark $lib]
+    set short [simulate frontend $lib $level]
+    set dark [simulate dark $lib $level]
     set window [model_window $short $dark $vsat]
-    set bright [simulate bright $lib [list qbright [model_bright $window]]]
+    set bright [simulate bright $lib [concat $level [list qbright [model_bright $window]]]]
     set frontend [model_frontend $short $dark$bright $vsat $tp_step]
     set c_pd [model_photodiode $short]
 
@@ -128,8 +131,8 @@ if {[catch {
     launch sequence [concat $loaded benches/lib/testbed_circuit.spice] $params
 
     # amplifier, comparator, drift and noise
-    set core [model_core [simulate core $loaded] [simulate drift $loaded]]
-    set noise [model_noise [simulate noise [concat $lib cells/fujev_subtractor.spice cells/fujev_comparator.spice]]]
+    set core [model_core [simulate core $loaded $level] [simulate drift $loaded $level]]
+    set noise [model_noise [simulate noise [concat $lib cells/fujev_subtractor.spice cells/fujev_comparator.spice] $level]]
 
     # decision offset over fixed mismatch seeds, with the offset bench itself
     set offsets {}

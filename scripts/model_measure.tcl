@@ -142,6 +142,16 @@ proc model_window {short_text dark_text vsat} {
     return $window
 }
 
+# VSAT as the pixels load REF, from the dark reference's run; it must sit
+# inside the supply
+proc model_vsat {text vddh} {
+    set records [model_records $text vsat]
+    if {[llength $records] != 1} { error "the reference run needs one VSAT line" }
+    set level [lindex [model_volts [lindex $records 0] level] 0]
+    if {$level >= $vddh} { error "VSAT at $level V is not below VDDH" }
+    return $level
+}
+
 # Front end, memory and dark current from the short and real frames
 proc model_frontend {short_text long_text vsat tp_step} {
     set frames [model_records $short_text frame]

@@ -151,6 +151,23 @@ test window-known "S1's window in a real frame, less its dark charge" -body {
     format %.4f [expr {[model_window $short $long 1.93] * 1e15}]
 } -result [format %.4f [expr {(2.42 - 1.93) / 6.7e13 * 1e15 - 20e-15 * 989.4e-6 * 1e15}]]
 
+test vsat-known "VSAT of the reference run, and one above VDDH" -body {
+    list [model_vsat [case vsat_run.log] 3.3] [catch {model_vsat [case vsat_run.log] 2.0}]
+} -result {2.125431e+00 1}
+
+test vsat-missing "an unmeasured, garbled, doubled or missing VSAT fails" -body {
+    list [catch {model_vsat [case vsat_unmeasured.log] 3.3}] \
+        [catch {model_vsat [case vsat_garbled.log] 3.3}] \
+        [catch {model_vsat [case vsat_twice.log] 3.3}] \
+        [catch {model_vsat "" 3.3}]
+} -result {1 1 1 1}
+
+test window-reference "a VSAT 3.4 fC of light below S1's dark level gives that window" -body {
+    lassign [frontend_text 2.42 6.7e13 0 20e-15 12.8e-15 101e-15 0.99 2.6e-15] short long
+    set dark [expr {2.42 - 6.7e13 * 20e-15 * 989.4e-6}]
+    format %.3f [expr {[model_window $short $long [expr {$dark - 6.7e13 * 3.4e-15}]] * 1e15}]
+} -result 3.400
+
 test capacitance-netlist "MIM devices and wires on one net of one cell" -body {
     set netlist ".subckt other A B\nX1 a b sky130_fd_pr__cap_mim_m3_1 w=6.85 l=6.85\n.ends\n.subckt fujev_core A B\nX1 xsub_x OUT sky130_fd_pr__cap_mim_m3_1 l=6.85 w=6.85\nCw1 OUT xsub_x 1e-15\nCw2 BUF xsub_x 2e-15\n.ends\n"
     list [format %.4g [model_capacitance $netlist fujev_core xsub_x {out}]] \

@@ -10,7 +10,8 @@
 VDDH vddh 0 {vddh}
 VDD vdd 0 {vdd}
 VAB vab 0 {vab_level}
-VSAT vsat 0 {vsat_level}
+VSAT vsat_src 0 {vsat_column}
+RSAT vsat_src vsat 1k
 VTP tp 0 0
 
 * column bias and frame drive

@@ -10,7 +10,7 @@
 * supplies and steady lines
 VDDH vddh 0 {vddh}
 VDD vdd 0 {vdd}
-VSAT vsat_src 0 {vsat_level}
+VSAT vsat_src 0 {vsat_column}
 RSAT vsat_src vsat 1k
 
 * frame sequence

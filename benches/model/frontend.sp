@@ -11,7 +11,8 @@
 VDDH vddh 0 {vddh}
 VDD vdd 0 {vdd}
 VAB vab 0 {vab_level}
-VSAT vsat 0 {vsat_level}
+VSAT vsat_src 0 {vsat_column}
+RSAT vsat_src vsat 1k
 VTPS tps 0 PULSE(0 {tp_step} {t0+tpframe*tframe+2.5u} 20n 20n 7.5u)
 RTP tps tp 1k
 

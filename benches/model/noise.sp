@@ -16,7 +16,7 @@ XCMP OUT BUF VSAT VTH SAT SAT_N LOAD_N AZ AZ_N AZI_N ENRD VBN CMP VDDH VDD VSS
 * supplies and static lines
 VDDH vddh 0 {vddh}
 VDD vdd 0 {vdd}
-VSATS vsats 0 {vsat_level}
+VSATS vsats 0 {vsat_column}
 VTHS vths 0 {vth_rest}
 VABS vabs 0 {vab_level}
 VON on 0 {vddh}
