@@ -2,8 +2,9 @@
 
 * Two real 1 ms frames. The model bench sets qbright, the light of the first
 * integration, to the charge at which the light sequence changes to S2, so
-* frame 1 reads S1 where it may bend as the photodiode nears its full well,
-* and S2 over the range of the sequence.
+* frame 1 reads S1 just past the VSAT of the column's reference, where the
+* model's S1 must meet the transistors', and S2 over the range of the
+* sequence.
 .param tframe=1m t0=2u tlight=12u tint=986u nframe=2
 
 * supplies and steady lines
