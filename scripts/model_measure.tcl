@@ -356,11 +356,13 @@ proc model_capacitance {netlist cell node others} {
 }
 
 # Light that each frame of the reference reads, in fC: ON, OFF and ON in S1,
-# a change to S2 just past S1's window, ON and OFF in S2, and a change back
+# a change to S2 just past S1's window, ON and OFF in S2, and a change back.
+# The S2 steps span several windows, because S2's gain is a ninth of S1's
+# and a step of one window there is lost in REF's kick at ff_hot.
 proc model_sequence {window} {
     if {$window <= 0} { error "S1 has no window of light" }
     set sequence [list 0 0 [expr {0.45 * $window}] [expr {0.25 * $window}] [expr {0.7 * $window}] \
-        [model_bright $window] [expr {2.5 * $window}] [expr {1.5 * $window}] [expr {0.5 * $window}]]
+        [model_bright $window] [expr {5.0 * $window}] [expr {3.0 * $window}] [expr {0.5 * $window}]]
     return [lmap q $sequence {expr {$q * 1e15}}]
 }
 

@@ -144,7 +144,7 @@ test interpolate-known "look-up inside and beyond its points" -body {
 test sequence-known "the light sequence follows S1's window" -body {
     list [lmap q [model_sequence 7e-15] {format %.3f $q}] [format %.3g [model_bright 7e-15]] \
         [catch {model_sequence 0}]
-} -result {{0.000 0.000 3.150 1.750 4.900 7.700 17.500 10.500 3.500} 7.7e-15 1}
+} -result {{0.000 0.000 3.150 1.750 4.900 7.700 35.000 21.000 3.500} 7.7e-15 1}
 
 test window-known "S1's window in a real frame, less its dark charge" -body {
     lassign [frontend_text 2.42 6.7e13 0 20e-15 12.8e-15 101e-15 0.99 2.6e-15] short long
