@@ -7,4 +7,4 @@ With VSAT taken from the column's dark reference, the model bench found S1's win
 S2's gain is about a ninth of S1's, so a step of one window moves BUF by only 30 to 37 mV in S2. For a rising OUT, OUT - REF just before the threshold step sat 21 to 23 mV below the BUF step at tt and 28 to 37 mV below it at ff_hot in these runs, because REF carries the comparator's kick. A step of 3.5 fC in S2 is then at or below the threshold.
 
 ## Fix
-The S2 frames are set at 5 and 3 windows (12.5 and 7.5 fC at ff_hot, 17.7 and 10.6 fC at tt). At ff_hot the S2 ON and OFF then gave 44.1 and -50.3 mV on the pixel, with the model within 2.12 mV (build/sim-model-ff_hot-s2). The model's S2 gain still comes from the bright block run at 1.1 windows, so the larger S2 steps are extrapolated from a point near S2's dark level, and that frame is now the worst one.
+The S2 frames are set at 5 and 3 windows (12.5 and 7.5 fC at ff_hot, 17.7 and 10.6 fC at tt). At ff_hot the S2 ON and OFF then gave 44.1 and -50.3 mV on the pixel, with the model within 2.12 mV (build/sim-model-ff_hot-s2). At tt they gave 80.5 and -53.7 mV, and the worst frame of the run differed by 0.60 mV (build/sim-model-tt-s2). The model's S2 gain still comes from the bright block run at 1.1 windows, so the larger S2 steps are extrapolated from a point near S2's dark level, and that frame is now the worst one.
