@@ -2,15 +2,17 @@
 
 * Two real 1 ms frames. The model bench sets qbright, the light of the first
 * integration, to the charge at which the light sequence changes to S2, so
-* frame 1 reads S1 where it may bend as the photodiode nears its full well,
-* and S2 over the range of the sequence.
+* frame 1 reads S1 just past the VSAT of the column's reference, where the
+* model's S1 must meet the transistors', and S2 over the range of the
+* sequence.
 .param tframe=1m t0=2u tlight=12u tint=986u nframe=2
 
 * supplies and steady lines
 VDDH vddh 0 {vddh}
 VDD vdd 0 {vdd}
 VAB vab 0 {vab_level}
-VSAT vsat 0 {vsat_level}
+VSAT vsat_src 0 {vsat_column}
+RSAT vsat_src vsat 1k
 VTP tp 0 0
 
 * column bias and frame drive
