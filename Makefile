@@ -13,7 +13,7 @@ PIXEL_CELLS := cells/fujev_frontend.spice cells/fujev_memory.spice \
 
 .PHONY: sim test check-scripts signoff offset-stats pending clean column-load crossings mc
 CROSSING_CORNERS := ss_cold_high,ff_hot_low,ss_hot_low,ff_rc_high,ss_rc_low,fs_hot_high,sf_cold_low
-CROSSING_BENCHES := fd_gain sub_loop cmp_loop drift settling test_mode fullscale
+CROSSING_BENCHES := fd_gain sub_loop cmp_loop vsat_loop drift settling conversion test_mode threshold fullscale
 
 # Run the long scene at the typical corner and list each frame's event
 sim: column-load
