@@ -18,9 +18,9 @@
 * add charge that S2 then misses.
 .param vab_level=1.8
 * threshold line: rest, event step, gain hysteresis step
-* REF carries about 23 fF beside CREF in the drawn core, so VTH moves REF by
-* 0.81 of its step (0.79 to 0.83 over the corners). 14.8 mV gives the 12 mV
-* event threshold and 24.7 mV the 20 mV hysteresis at REF.
+* REF carries its wiring and the 4.7 fF from the OTA output beside CREF in the
+* drawn core, so VTH moves REF by about 0.754 of its step. 15.9 mV gives the
+* 12 mV event threshold and 26.5 mV the 20 mV hysteresis at REF.
 .param vth_rest=1.0 dvth=0.0159 dhys=0.0265
 * column reference current
 .param iref=0.3u

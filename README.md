@@ -1,6 +1,6 @@
 # Fujev
 
-Fujev is a global-shutter frame-difference event pixel for SKY130, for always-on vision chips that wake a processor only when something moves. It is a 4T pixel with a lateral overflow integration capacitor (LOFIC), read at a high gain (S1, the floating diffusion alone) and a low gain (S2, the diffusion with the 100 fF overflow capacitor), stored in an in-pixel analog memory and differenced against the previous frame inside the pixel. A comparator decides ON and OFF events against a 12 mV threshold and chooses the gain of each frame with 20 mV of hysteresis, and latches hold the result for the column. Every analog node runs on the 3.3 V supply in g5v0d10v5 devices and the latches run on 1.8 V. The readout is power-gated between frames.
+Fujev is a global-shutter frame-difference event pixel for SKY130, for always-on vision chips that wake a processor only when something moves. It is a 4T pixel with a lateral overflow integration capacitor (LOFIC), read at a high gain (S1, the floating diffusion alone) and a low gain (S2, the diffusion with the 100 fF overflow capacitor), stored in an in-pixel analog memory and differenced against the previous frame inside the pixel. A comparator decides ON and OFF events against a 12 mV threshold and chooses the gain of each frame with 20 mV of hysteresis, against a VSAT level that a dark reference pixel in each column sets a fixed charge below S1's dark level, and latches hold the result for the column. Every analog node runs on the 3.3 V supply in g5v0d10v5 devices and the latches run on 1.8 V. The readout is power-gated between frames.
 
 The IP is hand-written SPICE in `cells/`, one block a file, simulated with the kit's models in ngspice. The family of pixels that Fujev belongs to is described in "CDS Free Frame Differencing Event Vision Pixel with Lateral Overflow Capacitor for Dynamic Range Extension" (Jaklin, García-Lesta, López, Brea), section II, and in "Global Shutter CMOS Vision Sensors and Event Cameras for On-Chip Dynamic Information" (the same group, 2023).
 
@@ -9,6 +9,7 @@ The IP is hand-written SPICE in `cells/`, one block a file, simulated with the k
                       |                      (memory)    ^ SEL1/SEL2      C2 from OUT, PHI1 X-OUT   |      ^ REF on CREF (VTH)
                     OVF--CS 100 fF, RST to VRST, CT from TP                                 BUF ---+ (gain choice, REF loaded from VSAT)
  column: fujev_bias (VBN, VBP, VCASN from the reference current, always on, shared by 120 rows)
+         fujev_vsat (dark reference pixel with a fixed charge from STEP, buffered onto VSAT while ENRD is high)
 ```
 
 | Block | File | Contents |
@@ -21,6 +22,7 @@ The IP is hand-written SPICE in `cells/`, one block a file, simulated with the k
 | Latches | cells/fujev_latches.spice | UP, DN, GAIN and GAIN_PREV, memory selection |
 | Pixel | cells/fujev_pixel.spice | the blocks above with estimated wire loads |
 | Column bias | cells/fujev_bias.spice | mirror masters for VBN, VBP and VCASN, always on |
+| VSAT reference | cells/fujev_vsat.spice, cells/fujev_vsat_buffer.spice | one per column: a shielded front end and memory whose test capacitor takes a fixed charge from STEP, and a unity-gain buffer onto the VSAT line while ENRD is high |
 | Pixel model | model/fujev_pixel_model.sv | real-number model of one pixel, with its parameters from block runs at each corner |
 | Frame sequencer | rtl/fujev_sequencer.sv, flow/ | drives the pixel lines of the array from a 10 MHz clock and decodes each frame's events, on sky130_fd_sc_hd |
 

@@ -143,20 +143,20 @@ The test capacitor lets you check the threshold and both polarities in darkness,
 
 1. Darkness. Run at least 100 frames in darkness. Every reported frame must give no event, with GAIN and GAIN_PREV both S1.
 2. Test mode. Assert test_mode for five frames in darkness. TP steps to +0.136 V at 2.5 us in the third frame and returns while RST is on. The third frame must report OFF (+25 mV at BUF), the fourth ON (-25 mV) and the fifth no event, with GAIN and GAIN_PREV S1 throughout.
-3. Threshold. Repeat step 2 with smaller TP steps. The event threshold is 12 mV at REF, about 12.1 mV at BUF, and TP gives 0.181 mV at BUF per mV at tt (22.6 to 26.0 mV for 0.136 V over the corners), so the events should start near 67 mV on TP. The offset (sigma 0.56 mV) spreads this edge by about 3 mV on TP for each sigma.
-4. Gain. Light the pixel with about twice S1's full scale (about 15 fC a frame at tt), then with about three times, then turn the light off. The lit frame must report ON with GAIN S2, the brighter frame ON with both gains S2, and the dark frame OFF with GAIN S1.
+3. Threshold. Repeat step 2 with smaller TP steps of both signs. TP gives about 0.18 mV at BUF per mV at tt, so the events should start near 60 to 65 mV on TP for each polarity. Each polarity's threshold at BUF must lie within 12 +- 3 mV. The offset (sigma about 0.3 mV) spreads this edge by about 2 mV on TP for each sigma.
+4. Gain. Light the pixel with about twice S1's window (about 7 fC a frame at tt), then with about three times, then turn the light off. The lit frame must report ON with GAIN S2, the brighter frame ON with both gains S2, and the dark frame OFF with GAIN S1.
 
 | Seen | Likely cause |
 |---|---|
 | Events in darkness | offset or noise beyond the threshold, a missing VTH step, or leakage on X or REF |
-| GAIN S2 in darkness | VSAT too high, or dark charge beyond S1's window (70 C and the fast corner leave 2 fC of light above darkness) |
+| GAIN S2 in darkness | the column's STEP line stuck low or its VSAT reference not running, or dark charge beyond S1's window |
 | No event in test mode | no TP step reaches FD, the threshold is too high, or the comparator or a strobe is stuck |
 | OFF and ON swapped in test mode | the strobes or VTH's steps swapped |
 | An event in the fifth test frame | the threshold is too low, or the stored frame drifted |
 | No ON when the light comes on | the gain choice or its strobes, VSAT, or GAIN_PREV not copied |
 | Events that stop after a reset and come back two frames later | normal: two frames are discarded after every reset |
 
-Steps 1 and 2 were run on the transistors (the frames and test-mode benches) and steps 1, 2 and 4 on the model under the sequencer (the sequencer bench). Step 3 was not simulated, so its edge is an estimate from the threshold, the test-mode steps and the offset. REF also moves by about 15 mV with the comparator's output while ENRD is on (doc/failures/model-ref-kick.md), which can move the edge away from this estimate.
+Steps 1 to 3 were run on the transistors (the frames, test-mode and threshold benches) and steps 1, 2 and 4 on the model under the sequencer (the sequencer bench). The threshold bench searches each polarity's edge with test-mode steps in darkness until the smallest step that fired and the largest that did not are within 0.5 mV.
 
 ## Pixel model
 
@@ -172,11 +172,11 @@ The model (model/fujev_pixel_model.sv, module fujev_pixel_model) is a real-numbe
 | OUT | V* - G (BUF - BUF on X), within V* plus or minus its swing, with the drift of X |
 | REF | V* plus the stored offset, plus 0.81 of VTH's step, plus the measured kick of the comparator's output |
 | gain choice | strobe A against VSAT, strobe B against VSAT plus the hysteresis, chosen by GAIN_PREV |
-| noise | kT/C of FD reset (on C_FD + C_S, split by OVF), photodiode transfer, memory sampling, the amplifier's reset on X and REF's auto-zero, and the followers' and amplifier's noise from .noise, each a seeded Gaussian draw |
+| noise | kT/C of FD reset (on C_FD + C_S, split by OVF), photodiode transfer, memory sampling, the amplifier's reset on X and REF's auto-zero, and the followers' and amplifier's noise from .noise, each a seeded Gaussian draw, and photon and dark shot noise (variance q Q) on every charge increment from a seed of its own |
 
 The model flags a control sequence that the transistors would not survive (for example SMP2 opening after ENFE falls, a strobe while ENRD is low, or AZ opening before PHI1), prints it and counts it in protocol_errors. The sequencer's bench fails on any such count.
 
-The model bench (scripts/model.tcl, run by signoff at every corner) simulates the front end with the memory, the core, the drift and the followers' noise through the same netlists as the other benches, with the core extracted, and writes the model's parameters. It then runs the whole pixel with its column over nine real 1 ms frames, with light levels set from S1's window at the corner: two dark frames, an ON, an OFF and an ON in S1, a change to S2, an ON and an OFF in S2, and a change back to S1. The model runs the same frames, and error_mv is the worst difference of OUT - REF just before the threshold step over the seven decided frames. At tt it also runs the offset bench over ten fixed mismatch seeds for the offset's sigma, and draws 300 dark frames with offset and noise for the noise floor and the false events at the 12 mV threshold.
+The model bench (scripts/model.tcl, run by signoff at every corner) first runs the column's dark reference for two real 1 ms frames in darkness and takes VSAT from its line at the end of LOAD_N. It then simulates the front end with the memory, the core, the drift and the followers' noise through the same netlists as the other benches, with the core extracted, and writes the model's parameters. It then runs the whole pixel with its column over nine real 1 ms frames, with light levels set from S1's window at the corner: two dark frames, an ON, an OFF and an ON in S1, a change to S2, an ON and an OFF in S2, and a change back to S1. The model runs the same frames, and error_mv is the worst difference of OUT - REF just before the threshold step over the seven decided frames. At tt it also runs the offset bench over ten fixed mismatch seeds for the offset's sigma, and draws 300 dark frames with offset and noise for the noise floor and the false events at the 12 mV threshold.
 
 ![OUT minus REF before the threshold step, transistors and model, at tt](plots/model.png)
 
@@ -238,10 +238,10 @@ At the crossings of the ranges and over mismatch, see doc/crossings.md and doc/m
 
 ## Limitations
 
-S1's full scale spreads by a factor of four over the corners, with FD's capacitance and the 70 C dark pedestal, and at ff_hot a single VSAT leaves only about 2 fC of light in S1 above darkness. At the crossing of the fast process with high resistors and capacitors, 70 C and high supplies, S1 bends at about 5 fC, just before it reaches VSAT, so S1 loses linearity in its last half femtocoulomb there (doc/crossings.md, listed as open). The frame benches cap the time step, because a latch flipped under a 0.2 us step at ss_cold (see the design notes). The core is drawn at 3800 um2 in two rows of transistors beside its capacitors, which sets the 75 um pitch; placing the MIM capacitors over the transistors would shrink it.
+S1's window is 2.1 to 4.7 fC of light above darkness over the corners and crossings, because VSAT follows S1's dark level but the reference's fixed charge follows the MIM capacitor's corner while S1's bend follows the photodiode's full well. At ff with high resistors and capacitors the gain switches at 5 fC, the last point at which S1 still holds its slope, and at fs, 70 C and high supplies the window is 2.1 fC, so both ends have little margin. The frame benches cap the time step, because a latch flipped under a 0.2 us step at ss_cold (see the design notes). The core is drawn at 3800 um2 in two rows of transistors beside its capacitors, which sets the 75 um pitch; placing the MIM capacitors over the transistors would shrink it.
 
 The dynamic range on the model is 79.9 dB at tt, short of the specification's 80 dB stretch row, because S2's full scale (119 fC) is a little below the plan's and the single-frame floor in darkness is 75.5 electrons, led by FD reset and the photodiode's transfer. It is listed in signoff/pending. The model bench's offset sigma comes from ten mismatch seeds, against thirty in the offset row. The model takes OUT - REF with the comparator's kick on REF as the transistors show it, but its decision compares OUT with REF without the kick, and no bench has compared the model's decisions with the transistors' at the very edge of the threshold.
 
 The sequencer's flow times both corners with the flow's one nominal RC extraction, not with maximum RC at the slow corner and minimum RC at the fast one. The setup slack leaves 57 ns to spare, so only the fast corner's hold slack (0.11 ns) could move noticeably. The level shifters and multiplexers between the sequencer and the pixel are outside this IP and were not simulated.
 
-With REF loaded from VSAT far above V* (2.53 V at ff_hot), the gain decision chose S1 for S1 reads near 2.3 V (doc/failures/model-vsat-near-vddh.md). VSAT must stay at its 1.93 V, and the gain choice cannot be forced to S2 in darkness by raising VSAT.
+REF is loaded from VSAT 0.1 to 0.3 V above V*, where the OTA's balance differs from the one stored at V*, so the gain decision sits 10 to 60 mV from the loaded REF (doc/failures/comparator-gain-decision-offset.md). The offset moves the switch point by 0.2 to 1 fC of light and was allowed for in the STEP level. Strobes A and B see the same offset, so the 20 mV of hysteresis between them holds. STEP is a new column line that the sequencer drives (output step) and the benches drive from the testbed, with its timing written beside the RTL's by hand, as every other line of the benches' drive is.
