@@ -201,7 +201,7 @@ The signed-off pixel (core drawn and extracted, model, sequencer and flow, three
      - At ff_hot the photodiode's dark current gives about 134 electrons rms of shot noise a frame, and near the top of S1 at tt photon shot noise puts the threshold near 3 sigma, while no figure counted either.
      - Degrades function, false events in static scenes
      - The model draws photon and dark shot noise from its own seed. The model bench runs 2000 static 1 ms frames at five light levels and prints the threshold's margin in sigma and the false-event rate per pixel and frame. The datasheet states both and what you can do where the margin is small.
-     - model at every corner: the worst margin is at the top of S1 (see the datasheet's noise section for the figures of the run behind the README)
+     - model at every corner, in the run behind the README: the worst margin is at the top of S1, 3.93, 4.65 and 2.64 sigma at tt, ss_cold and ff_hot, for 4.3e-5, 1.7e-6 and 4.2e-3 false events per pixel and frame; darkness keeps 7.87, 10.1 and 3.28 sigma
    * - R24
      - While run is low the pixel keeps integrating and the discard counter is not cleared, so the first frame after a pause reports every lit pixel.
      - Breaks function after any pause
@@ -221,9 +221,9 @@ The signed-off pixel (core drawn and extracted, model, sequencer and flow, three
      - A step of about 0.8 fC in S2 right after the change from S1 decoded ON at ff_hot. The coupled inverter's auto-zero switch lifted its input by 64 to 76 mV as it opened, so UP fired a few millivolts from balance.
      - Breaks function at a locked corner
      - A dummy on the inverter input driven from AZI_N through an inverter on VDD, CC raised from 20 to 52 fF, and 4.7 fF from the OTA output to REF so the OTA settles before the inverter stores its zero. The VTH steps were re-set for REF's new load (15.9 and 26.5 mV). doc/failures/comparator-inverter-switch-lift.md has the thresholds before and after.
-     - threshold at every corner and over ten mismatch seeds, and frames with a sub-threshold step after each gain change at every corner (README results and doc/mismatch.md)
+     - threshold at every corner: UP 11.74, 11.34 and 11.50 mV and DN 10.96, 10.29 and 11.11 mV at tt, ss_cold and ff_hot, and frames with a sub-threshold step after each gain change decides every frame right at every corner (README results). The ten mismatch seeds of make mc have not been run on this design
    * - R28
      - VSAT was one fixed level while S1's dark level moves by 0.77 V over the corners, so S1's window closed at fs, 70 C and high supplies and outran S1's full well at sf, 0 C and low supplies.
      - Degrades function, the high gain lost at one end
      - VSAT comes from a dark reference pixel in each column (cells/fujev_vsat.spice): a shielded front end and memory on the column's lines whose test capacitor takes a fixed charge from the STEP line, buffered onto the VSAT line while ENRD is high. VSAT then sits about 3.4 fC of light below S1's dark level at every corner (doc/failures/vsat-fixed-level.md, vsat-step-after-bend.md).
-     - fullscale at every corner and make crossings at every crossing, fs at 70 C with high supplies and sf at 0 C with low supplies included: S1's window at least 2 fC, the gain switching before S1 bends, and S2/S1 of 30 or more everywhere (doc/crossings.md)
+     - fullscale at every corner: S1's window 3.42, 4.87 and 2.31 fC and S2/S1 35.0, 31.6 and 36.6 at tt, ss_cold and ff_hot (README results). fullscale alone at the seven crossings, before the comparator's change, gave windows of 2.08 to 4.60 fC and S2/S1 of 30.7 or more with the gain switching before S1 bends; make crossings has not been run on the whole design. The reference loads REF 0.1 to 0.3 V above V*, where the gain decision sits 10 to 60 mV from REF, and the scene and the model bench miss there (open)

@@ -28,35 +28,43 @@ The IP is hand-written SPICE in `cells/`, one block a file, simulated with the k
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` (`make test`, which runs `signoff run signoff/core.toml` and `signoff run signoff/fujev.toml`) in a clean clone of commit aa56d85. "Extracted core" means the subtraction amplifier and comparator extracted from their layout (capacitance only) with the other blocks as schematics with estimated wire loads. Every pixel-level bench carries the column's other 119 pixels on the shared lines. The corners are tt (1.8 V and 3.3 V, 27 C), ss_cold (1.62 V and 2.97 V, 0 C) and ff_hot (1.98 V and 3.63 V, 70 C).
+Every figure below comes from one run of `.ci/run` (`make test`, which runs `signoff run signoff/core.toml` and `signoff run signoff/fujev.toml`) in a clean clone of commit f713649 with an empty HOME. "Extracted core" means the subtraction amplifier and comparator extracted from their layout (capacitance only) with the other blocks as schematics with estimated wire loads. Every pixel-level bench carries the column's other 119 pixels on the shared lines and the column's VSAT reference. The corners are tt (1.8 V and 3.3 V, 27 C), ss_cold (1.62 V and 2.97 V, 0 C) and ff_hot (1.98 V and 3.63 V, 70 C).
 
 | Row | Limit | tt | Worst corner | Source | Status |
 |---|---|---|---|---|---|
 | Frame-difference gain | 0.9 to 1.1 V/V | 0.988 | 0.987 (ff_hot) | extracted core | met, in both configurations |
-| Offset sigma, 30 mismatch samples | at most 5 mV | 0.56 | tt only | extracted core | met |
-| S2/S1 full-scale charge | at least 10 | 17.2 | 16.5 (ss_cold) | extracted core | met, in real 1 ms frames |
-| Drift of the stored frame in 1 ms | at most 4 mV | 0.127 | 0.311 (ff_hot) | extracted core | met, and OUT - REF at the strobe drifts 0.356 mV at ff_hot |
-| Frame-difference noise | at most 1.5 mVrms | 1.26 | tt only | extracted core for the sampled terms, schematic copies for .noise | met |
-| Power at 1000 frames a second | at most 1 uW | 0.176 | tt only | extracted core | met, with one 120th of the column |
+| Offset sigma, 30 mismatch samples | at most 5 mV | 0.29 | tt only | extracted core | met (mean -0.62 mV) |
+| S2/S1 full-scale charge | at least 10 | 35.0 | 31.6 (ss_cold) | extracted core | met, in real 1 ms frames |
+| Drift of the stored frame in 1 ms | at most 4 mV | 0.042 | 0.241 (ff_hot) | extracted core | met, and OUT - REF at the strobe drifts at most 0.067 mV |
+| Frame-difference noise | at most 1.5 mVrms | 1.23 | tt only | extracted core for the sampled terms, schematic copies for .noise | met |
+| Power at 1000 frames a second | at most 1 uW | 0.195 | tt only | extracted core | met, with one 120th of the column's bias and VSAT reference |
 | Test mode, wrong events | 0 | 0 | 0 at every corner | extracted core | met |
-| Scene, wrong events | 0 | 0 | tt only | extracted core | met |
-| Frames, wrong events | 0 | 0 | 0 at every corner | extracted core | met, in real 1 ms frames with a saturated pair |
-| Subtractor phase margin | at least 60 deg | 95.2 | 93.3 (ss_cold) | extracted core | met |
-| Comparator phase margin | at least 60 deg | 86.8 | 86.3 (ff_hot) | extracted core | met |
-| S1 settled before SMP1 opens | at most 0.5 mV | 0.000 | 0.004 (ff_hot) | extracted core | met |
-| BUF settled before STB_UP | at most 0.5 mV | 0.013 | 0.018 (ff_hot) | extracted core | met |
-| VBP at STB_UP against the store | at most 0.25 mV | 0.104 | 0.109 (ss_cold) | extracted core | met |
+| Scene, wrong events | 0 | 4 | tt only | extracted core | not met: the last four frames dither S1 between 3.4 and 3.6 fC while the pixel reads S2, and the gain fell back to S1, so each gave an event |
+| Frames, wrong events | 0 | 0 | 0 at every corner | extracted core | met, in 16 real 1 ms frames with a saturated pair and sub-threshold steps after each gain change |
+| UP threshold at BUF | 9 to 15 mV | 11.74 | 11.34 (ss_cold) | extracted core | met, each bracket within 0.5 mV |
+| DN threshold at BUF | 9 to 15 mV | 10.96 | 10.29 (ss_cold) | extracted core | met, each bracket within 0.5 mV |
+| S1 over S2 conversion gain | at least 7.5 | 8.80 | 8.47 (ss_cold) | schematic | met |
+| Subtractor phase margin | at least 60 deg | 95.0 | 93.2 (ss_cold) | extracted core | met |
+| Comparator phase margin | at least 60 deg | 90.4 | 89.7 (ff_hot) | extracted core | met |
+| VSAT buffer phase margin | at least 60 deg | 92.2 | 92.1 (ff_hot) | schematic | met |
+| S1 settled before SMP1 opens | at most 0.5 mV | 0.001 | 0.004 (ff_hot) | extracted core | met |
+| BUF settled before STB_UP | at most 0.5 mV | 0.008 | 0.009 (ss_cold, ff_hot) | extracted core | met |
+| VBP at STB_UP against the store | at most 0.25 mV | 0.105 | 0.111 (ss_cold) | extracted core | met |
 | Core DRC, LVS, gain alone | zero errors, a match, 0.9 to 1.1 | PASS | 0.987 (ff_hot) | extracted core | met (signoff/core.toml) |
-| Model against transistors | at most 3 mV | 0.384 | 0.687 (ff_hot) | model, against the pixel with the extracted core | met |
+| Model against transistors | at most 3 mV | 4.83 | 182 (ff_hot) | model, against the pixel with the extracted core | not met: the transistors' gain choice differs from the model's near the switch (see below) |
 | Sequencer bench failures | 0 | 0 | tt only | RTL with the model in Icarus | met |
 | Unknown outputs after reset | 0 | 0 | tt only | RTL in Icarus | met |
-| Setup slack, slow and fast corners, 5% derate | at least 0 ns | 57.40 | worst of both | routed sequencer | met |
-| Hold slack, slow and fast corners, 5% derate | at least 0 ns | 0.111 | worst of both | routed sequencer | met |
+| Setup slack, slow and fast corners, 5% derate | at least 0 ns | 57.45 | worst of both | routed sequencer | met |
+| Hold slack, slow and fast corners, 5% derate | at least 0 ns | 0.116 | worst of both | routed sequencer | met |
 | Routing violations | 0 | 0 | once | routed sequencer | met |
-| Dynamic range (stretch) | at least 80 dB | 79.9 | tt only | model | not met, listed in `signoff/pending` |
+| Dynamic range (stretch) | at least 80 dB | 80.02 | tt only | model | met |
 | False events in 300 draws (stretch) | at most 1% | 0 | tt only | model | met |
 
-The three settling rows are the project's own, added for the column. Both configurations ended with SIGNOFF PASS in that run, with the four planted faults (the small feedback capacitor, the half-size overflow capacitor, the missing C1 unit in the layout and the swapped decode in the sequencer) each caught. Each block's shortest bench was also run once at the crossings of the specification's ranges (doc/crossings.md), outside CI. Every row held there except that at ff with high resistors and capacitors S1 bends just before VSAT, so fullscale gives no ratio, which is listed in `signoff/pending`. Test mode and the frame sequence were run over ten mismatch seeds at tt (doc/mismatch.md), with no wrong event. Both documents were made again with the circuits and levels of commit aa56d85.
+The threshold, conversion, VSAT buffer and three settling rows are the project's own. In that run signoff/core.toml ended SIGNOFF PASS, with its planted layout fault caught, and signoff/fujev.toml failed its spec check on two locked rows, scene and model_agreement, so this design is not signed off.
+
+The scene's miss is in its last four frames. They dither S1 between 3.4 and 3.6 fC of light while the pixel reads S2, and the gain fell back to S1 where the hysteresis should have held S2. With VSAT from the column's dark reference, REF is loaded 0.1 to 0.3 V above V*, where the gain decision sits 10 to 60 mV from the loaded REF (doc/failures/comparator-gain-decision-offset.md), so the scene's levels, set from the middle of that span, lie below the hold point. The model's miss has the same root. At ff_hot the transistors kept S1 in the frame that was to change to S2 at 1.1 of S1's window, and the model, which switches at VSAT, did not, so the next frame differs by 182 mV. At tt and ss_cold the S2 frames differ by about 5 mV. The gain decision's offset above V* must be removed, or modelled and allowed for in the levels, before the pixel signs off again.
+
+make crossings and make mc were not run again on this design, so doc/crossings.md and doc/mismatch.md still record the earlier design (fixed VSAT, the former comparator and front end), and both are listed in `signoff/pending`. The two new crossings (fs at 70 C with high supplies and sf at 0 C with low supplies) were run on fullscale alone before the comparator's change, with S1's window 2.08 and 4.60 fC and S2/S1 42.9 and 30.7.
 
 Every figure not met and every part not built yet is listed in `signoff/pending`, which the test command prints. doc/datasheet.md has the operating levels, the frame timing, the tester procedure and the per-corner figures, and doc/design_review.rst the findings of the plan's review with the bench that covers each.
 
@@ -74,7 +82,7 @@ make plots        # the datasheet plots
 
 The command benches run outside ngspice decks: `tclsh scripts/model.tcl` (the model bench, under signoff, which sets its corner), `tclsh scripts/sequencer.tcl` (the sequencer's bench and reset test in Icarus) and `tclsh scripts/flow.tcl` (the stock OpenROAD flow on the sequencer, then its timing at the slow and fast corners).
 
-`make test` is what CI runs (`.ci/run`). It took 24 minutes on 8 cores in a clean clone with an empty HOME.
+`make test` is what CI runs (`.ci/run`). In the run of f713649 above, on 8 cores in a clean clone with an empty HOME, it took CI_WALL of wall time and CI_CPU CPU-minutes in all, with other runs sharing the cores for its first 40 minutes. CI must stay under 150 CPU-minutes, because a machine may have only 2 cores and CI has 120 minutes.
 
 ## Tools
 

@@ -180,6 +180,12 @@ The model bench (scripts/model.tcl, run by signoff at every corner) first runs t
 
 ![OUT minus REF before the threshold step, transistors and model, at tt](plots/model.png)
 
+## Noise in static scenes
+
+Photon and dark shot noise set the edge of the event threshold in a static scene. The model bench draws both, with the circuit's own noise, over 2000 static 1 ms frames at each of five light levels (darkness, 0.5 and 0.9 of S1's window, 1.1 of the window and half of S2's full scale). It prints the threshold's margin in sigma of the frame difference and the false-event rate per pixel and frame, ON and OFF together. In the run of f713649 named in the README, the smallest margin at 27 C (tt) is 3.93 sigma at the top of S1, 4.3e-5 false events per pixel and frame, and darkness keeps 7.87 sigma. At 70 C (ff_hot) the smallest margin is 2.64 sigma, again at the top of S1, 4.2e-3 per pixel and frame, and darkness falls to 3.28 sigma, because about 2.9 pA of dark current adds about 2.5 mV rms to the difference of two 1 ms frames. S2 keeps at least 7.3 sigma at both temperatures. These figures come from the model, whose agreement with the transistors missed its row in that run at ff_hot, so treat the 70 C figures as estimates.
+
+Where the margin is small you can shorten the exposure at 70 C by resetting the photodiode later in the frame, because the dark charge and its variance scale with the exposure (the sequencer has no later photodiode reset yet). You can also count the events of each frame and wake the processor only above a count that isolated false events do not reach, for example about 20 a frame over a 160 x 120 array in darkness at 70 C.
+
 ## Measured figures
 
 ![BUF reading S1 and S2 against photocharge at tt](plots/fullscale.png)
@@ -190,7 +196,7 @@ The model bench (scripts/model.tcl, run by signoff at every corner) first runs t
 
 ![The drawn core](plots/fujev_core.png)
 
-Every figure here comes from one run of `.ci/run` (`make test`, which runs `signoff run signoff/core.toml` and `signoff run signoff/fujev.toml`) in a clean clone of commit aa56d85. The core is extracted from its layout (capacitance only, 3795 um2, 276 fF of wiring, zero DRC errors and an LVS match) and the other blocks are schematics with estimated wire loads. Every pixel-level bench carries the column's other 119 pixels. The corners are tt (1.8 V and 3.3 V, 27 C), ss_cold (1.62 V and 2.97 V, 0 C) and ff_hot (1.98 V and 3.63 V, 70 C). The plots are drawn by scripts/plots.tcl from the same run's tt logs (`make plots` runs those benches again at tt and draws them).
+The table below is from one run of `.ci/run` in a clean clone of commit aa56d85, before the column's VSAT reference, the comparator's second-stage change and the front end's own complements. The README's results table has this design's figures, from the run of f713649, in which the scene and the model's agreement missed. The rest of this section describes the run of aa56d85. The core is extracted from its layout (capacitance only, 3795 um2, 276 fF of wiring, zero DRC errors and an LVS match) and the other blocks are schematics with estimated wire loads. Every pixel-level bench carries the column's other 119 pixels. The corners are tt (1.8 V and 3.3 V, 27 C), ss_cold (1.62 V and 2.97 V, 0 C) and ff_hot (1.98 V and 3.63 V, 70 C). The plots are drawn by scripts/plots.tcl from the same run's tt logs (`make plots` runs those benches again at tt and draws them).
 
 | Figure | Source | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
