@@ -60,7 +60,7 @@ Every figure below comes from one run of `.ci/run` (`make test`, which runs `sig
 | Dynamic range (stretch) | at least 80 dB | 80.02 | tt only | model | met |
 | False events in 300 draws (stretch) | at most 1% | 0 | tt only | model | met |
 
-The threshold, conversion, VSAT buffer and three settling rows are the project's own. In that run signoff/core.toml ended SIGNOFF PASS, with its planted layout fault caught, and signoff/fujev.toml failed its spec check on two locked rows, scene and model_agreement, so this design is not signed off.
+The threshold, conversion, VSAT buffer and three settling rows are the project's own. In that run signoff/core.toml ended SIGNOFF PASS, with its planted layout fault caught, and signoff/fujev.toml failed its spec check on two locked rows, scene and model_agreement, so this design is not signed off. The three planted faults of signoff/fujev.toml were each caught.
 
 The scene's miss is in its last four frames. They dither S1 between 3.4 and 3.6 fC of light while the pixel reads S2, and the gain fell back to S1 where the hysteresis should have held S2. With VSAT from the column's dark reference, REF is loaded 0.1 to 0.3 V above V*, where the gain decision sits 10 to 60 mV from the loaded REF (doc/failures/comparator-gain-decision-offset.md), so the scene's levels, set from the middle of that span, lie below the hold point. The model's miss has the same root. At ff_hot the transistors kept S1 in the frame that was to change to S2 at 1.1 of S1's window, and the model, which switches at VSAT, did not, so the next frame differs by 182 mV. At tt and ss_cold the S2 frames differ by about 5 mV. The gain decision's offset above V* must be removed, or modelled and allowed for in the levels, before the pixel signs off again.
 
@@ -82,7 +82,7 @@ make plots        # the datasheet plots
 
 The command benches run outside ngspice decks: `tclsh scripts/model.tcl` (the model bench, under signoff, which sets its corner), `tclsh scripts/sequencer.tcl` (the sequencer's bench and reset test in Icarus) and `tclsh scripts/flow.tcl` (the stock OpenROAD flow on the sequencer, then its timing at the slow and fast corners).
 
-`make test` is what CI runs (`.ci/run`). In the run of f713649 above, on 8 cores in a clean clone with an empty HOME, it took CI_WALL of wall time and CI_CPU CPU-minutes in all, with other runs sharing the cores for its first 40 minutes. CI must stay under 150 CPU-minutes, because a machine may have only 2 cores and CI has 120 minutes.
+`make test` is what CI runs (`.ci/run`). In the run of f713649 above, on 8 cores in a clean clone with an empty HOME, it took 60 minutes of wall time and 334 CPU-minutes in all (user and system time of every process, from /usr/bin/time), with other runs sharing the cores for its first 40 minutes. That is over the 150 CPU-minutes that CI must stay under, because a machine may have only 2 cores and CI has 120 minutes. The column's VSAT reference adds about a third to every pixel-level bench, and the model bench (about 60 CPU-minutes over its three corners), frames, fullscale and fd_gain in its three configurations lead the cost.
 
 ## Tools
 
