@@ -16,7 +16,7 @@ CROSSING_CORNERS := ss_cold_high,ff_hot_low,ss_hot_low,ff_rc_high,ss_rc_low,fs_h
 CROSSING_BENCHES := fd_gain sub_loop cmp_loop vsat_loop drift settling conversion test_mode threshold fullscale
 
 # Run the long scene at the typical corner and list each frame's event
-sim: column-load
+sim: column-load layout
 	$(SIGNOFF) sim signoff/fujev.toml scene --corner tt
 	tclsh scripts/decode.tcl $(SCENE_LOG)
 
@@ -43,7 +43,7 @@ build/column_load.spice: scripts/column_load.tcl $(PIXEL_CELLS)
 	tclsh scripts/column_load.tcl $(ROWS) $@ $(PIXEL_CELLS)
 
 # Run each block's shortest bench once at the crossings of the ranges
-crossings: column-load
+crossings: column-load layout
 	rm -rf build/crossings
 	-$(SIGNOFF) sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --out build/crossings
 	tclsh scripts/corner_table.tcl build/crossings/spec/values.csv doc/crossings.md \
@@ -55,7 +55,7 @@ crossings: column-load
 
 # Run test mode, the threshold search and the short frame sequence over ten
 # mismatch seeds at tt
-mc: column-load
+mc: column-load layout
 	-$(SIGNOFF) sim benches/mismatch.toml test_mode threshold frames --corner tt --samples 10 --out build/mismatch
 	tclsh scripts/corner_table.tcl build/mismatch/spec/values.csv doc/mismatch.md \
 	  "Whole-pixel mismatch" \
@@ -82,7 +82,7 @@ clean:
 
 # Run the full-scale, scene, noise and model benches at tt and draw the datasheet plots
 .PHONY: plots
-plots: column-load
+plots: column-load layout
 	$(SIGNOFF) sim signoff/fujev.toml fullscale --corner tt
 	$(SIGNOFF) sim signoff/fujev.toml scene --corner tt
 	$(SIGNOFF) sim signoff/fujev.toml noise --corner tt
