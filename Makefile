@@ -11,7 +11,7 @@ PIXEL_CELLS := cells/fujev_frontend.spice cells/fujev_memory.spice \
   cells/fujev_subtractor.spice cells/fujev_comparator.spice \
   cells/fujev_core.spice cells/fujev_latches.spice cells/fujev_pixel.spice
 
-.PHONY: sim test check-scripts signoff offset-stats pending clean column-load crossings mc
+.PHONY: sim test check-scripts signoff offset-stats pending clean column-load crossings crossings-doc mc
 CROSSING_CORNERS := ss_cold_high,ff_hot_low,ss_hot_low,ff_rc_high,ss_rc_low,fs_hot_high,sf_cold_low
 CROSSING_BENCHES := fd_gain sub_loop cmp_loop vsat_loop drift settling conversion test_mode threshold fullscale
 
@@ -42,14 +42,19 @@ column-load: build/column_load.spice
 build/column_load.spice: scripts/column_load.tcl $(PIXEL_CELLS)
 	tclsh scripts/column_load.tcl $(ROWS) $@ $(PIXEL_CELLS)
 
-# Run each block's shortest bench once at the crossings of the ranges
+# Run each block's shortest bench once at the crossings of the ranges, then
+# write the record
+CROSSING_FIGURES := fullscale:s1_dark_v,vsat_dark_v,s1_window_fc,s1_kept_fc,s1_switch_fc,s1_linear_fc,s2_fc
 crossings: column-load layout
 	rm -rf build/crossings
 	-$(SIGNOFF) sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --out build/crossings
+	$(MAKE) crossings-doc
+
+crossings-doc:
 	tclsh scripts/corner_table.tcl build/crossings/spec/values.csv doc/crossings.md \
 	  "Crossings of the ranges" \
 	  "signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS)" \
-	  build/crossings/spec
+	  build/crossings/spec $(CROSSING_FIGURES)
 	printf '\n## Rows against their limits, worst over the crossings\n\n' >> doc/crossings.md
 	cat build/crossings/spec/table.md >> doc/crossings.md
 

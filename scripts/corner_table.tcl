@@ -4,8 +4,10 @@
 # Turns the values.csv that signoff sim leaves into a Markdown table with one
 # line a figure and one column a corner or sample, and writes it with the
 # command that made it. Given the runs' folder as well, it lists each check
-# that a bench reported as missed and each run that stopped on an error.
-#   corner_table.tcl VALUES OUTPUT TITLE COMMAND ?RUNS?
+# that a bench reported as missed and each run that stopped on an error, and
+# given a bench and some of its figures as BENCH:FIGURE,FIGURE, it lists
+# those figures from each of that bench's runs as well.
+#   corner_table.tcl VALUES OUTPUT TITLE COMMAND ?RUNS? ?BENCH:FIGURES?
 
 package require csv
 
@@ -50,11 +52,19 @@ proc read_misses {folder} {
         set bench [file tail [file dirname [file dirname $log]]]
         set found 0
         set figures 0
+        set recent {}
         foreach line [split [read_text $log] "\n"] {
             set line [string trim $line]
+            if {$line eq ""} { continue }
+            # A bench that stops its own transient with 'stop when' and runs
+            # on sees "simulation interrupted" right after the condition.
+            set paused [expr {[lsearch -regexp $recent {condition met: stop}] >= 0}]
+            set recent [lrange [concat $recent [list $line]] end-1 end]
             if {[regexp {^miss:\s*(\S.*)$} $line -> reason]} {
                 lappend misses [list $bench $place $reason]
                 incr found
+            } elseif {$paused && [regexp {^(run )?simulation interrupted$} $line]} {
+                continue
             } elseif {[regexp {(Error|[Ss]imulation interrupted|[Tt]imestep too small)} $line]} {
                 lappend misses [list $bench $place "stopped: $line"]
                 incr found
@@ -72,9 +82,32 @@ proc read_misses {folder} {
     return $misses
 }
 
+# Read the named figures that one bench printed in each run, as
+# "name = value" lines, and return the places in order and a dict of place
+# and figure to value; a figure printed as anything but a number fails
+proc read_printed {folder bench names} {
+    set logs [lsort [glob -nocomplain -directory [file join $folder $bench] */run.log]]
+    if {[llength $logs] == 0} { fail "no run.log of $bench under $folder" }
+    set places {}
+    set printed [dict create]
+    foreach log $logs {
+        set place [file tail [file dirname $log]]
+        lappend places $place
+        foreach line [split [read_text $log] "\n"] {
+            if {![regexp {^\s*(\w+)\s*=\s*(\S+)\s*$} $line -> name value] || $name ni $names} { continue }
+            if {![is_number $value]} { fail "$bench at $place printed $name as $value" }
+            dict set printed $place $name $value
+        }
+    }
+    return [list $places $printed]
+}
+
 proc main {argv} {
-    if {[llength $argv] ni {4 5}} { fail "usage: corner_table.tcl VALUES OUTPUT TITLE COMMAND ?RUNS?" }
-    lassign $argv source target title command runs
+    if {[llength $argv] ni {4 5 6}} { fail "usage: corner_table.tcl VALUES OUTPUT TITLE COMMAND ?RUNS? ?BENCH:FIGURES?" }
+    lassign $argv source target title command runs wanted
+    if {$wanted ne "" && ($runs eq "" || ![regexp {^(\w+):(\w+(?:,\w+)*)$} $wanted -> bench names])} {
+        fail "figures must be given as BENCH:FIGURE,FIGURE after the runs folder: $wanted"
+    }
     lassign [read_values $source] figures places values units
     set misses {}
     if {$runs ne ""} { set misses [read_misses $runs] }
@@ -106,6 +139,25 @@ proc main {argv} {
                 lassign $miss bench place reason
                 append text "| $bench | $place | [string map {| /} $reason] |\n"
             }
+        }
+    }
+    # the chosen figures of one bench, with a dash where a run did not print one
+    if {$wanted ne ""} {
+        set names [split $names ,]
+        lassign [read_printed $runs $bench $names] runs_at printed
+        append text "\n## Figures that $bench printed\n\n"
+        append text "| Figure | [join $runs_at { | }] |\n"
+        append text "|---|[string repeat {---|} [llength $runs_at]]\n"
+        foreach name $names {
+            set cells {}
+            foreach place $runs_at {
+                if {[dict exists $printed $place $name]} {
+                    lappend cells [dict get $printed $place $name]
+                } else {
+                    lappend cells -
+                }
+            }
+            append text "| $name | [join $cells { | }] |\n"
         }
     }
     set handle [open $target w]

@@ -9,12 +9,13 @@ set output [file join [tcltest::temporaryDirectory] table.md]
 
 # Run the table on one case, with a runs folder if given, and return its exit
 # status and the table
-proc run_table {name {runs ""}} {
+proc run_table {name {runs ""} {wanted ""}} {
     global script cases output
     file delete $output
     set status 0
     set arguments [list [file join $cases $name] $output Title "make x"]
     if {$runs ne ""} { lappend arguments [file join $cases $runs] }
+    if {$wanted ne ""} { lappend arguments $wanted }
     if {[catch {exec tclsh $script {*}$arguments 2>@1} message]} {
         set status 1
     }
@@ -66,6 +67,25 @@ test misses "each missed check and each stopped run is listed under its bench an
         [regexp {\| fullscale \| ss_cold_high \| the run printed no figure} $text] \
         [regexp {\| fullscale \| tt \|} $text]
 } -result {0 1 1 1 0}
+
+test paused "a run that its own stop condition paused is no miss; one interrupted with no stop is" -body {
+    lassign [run_table two.csv runs_paused] status text
+    list $status [regexp {\| threshold \| tt \|} $text] \
+        [regexp {\| threshold \| ss_cold \| stopped: simulation interrupted \|} $text]
+} -result {0 0 1}
+
+test printed "a bench's chosen figures are listed at each of its runs, a dash where one is missing" -body {
+    lassign [run_table two.csv runs_printed fullscale:s1_window_fc,s1_switch_fc] status text
+    list $status [regexp {\| Figure \| ss_cold \| tt \|} $text] \
+        [regexp {\| s1_window_fc \| 4.87 \| 3.42 \|} $text] \
+        [regexp {\| s1_switch_fc \| - \| 4 \|} $text]
+} -result {0 1 1 1}
+
+test printed-fails "a garbled figure, a bench with no runs or a malformed list fails" -body {
+    list [lindex [run_table two.csv runs_garbled fullscale:s1_window_fc] 0] \
+        [lindex [run_table two.csv runs_printed drift:drift_mv] 0] \
+        [lindex [run_table two.csv runs_printed fullscale] 0]
+} -result {1 1 1}
 
 test no-misses "runs whose checks held give no list" -body {
     lassign [run_table two.csv runs_clean] status text
