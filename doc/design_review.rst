@@ -226,4 +226,9 @@ The signed-off pixel (core drawn and extracted, model, sequencer and flow, three
      - VSAT was one fixed level while S1's dark level moves by 0.77 V over the corners, so S1's window closed at fs, 70 C and high supplies and outran S1's full well at sf, 0 C and low supplies.
      - Degrades function, the high gain lost at one end
      - VSAT comes from a dark reference pixel in each column (cells/fujev_vsat.spice): a shielded front end and memory on the column's lines whose test capacitor takes a fixed charge from the STEP line, buffered onto the VSAT line while ENRD is high. VSAT then sits about 3.4 fC of light below S1's dark level at every corner (doc/failures/vsat-fixed-level.md, vsat-step-after-bend.md).
-     - fullscale at every corner: S1's window 3.42, 4.87 and 2.31 fC and S2/S1 35.0, 31.6 and 36.6 at tt, ss_cold and ff_hot (README results). fullscale alone at the seven crossings, before the comparator's change, gave windows of 2.08 to 4.60 fC and S2/S1 of 30.7 or more with the gain switching before S1 bends; make crossings has not been run on the whole design. The reference loads REF 0.1 to 0.3 V above V*, where the gain decision sits 10 to 60 mV from REF, and the scene and the model bench miss there (open)
+     - fullscale at every corner: S1's window 3.42, 4.87 and 2.31 fC and S2/S1 35.0, 31.6 and 36.6 at tt, ss_cold and ff_hot (README results). fullscale alone at the seven crossings, before the comparator's change, gave windows of 2.08 to 4.60 fC and S2/S1 of 30.7 or more with the gain switching before S1 bends; make crossings has not been run on the whole design. The gain decision at the loaded REF is R29
+   * - R29
+     - With VSAT from the dark reference the scene at tt decoded its last four frames wrong, where S1 dithers inside the gain hysteresis while the pixel reads S2, and the model bench missed its agreement row by 182 mV at ff_hot, where the transistors kept S1 at 1.1 of the model's window. A search on the core put strobe A's flip 7 to 17 mV below VSAT and the hysteresis at 5 to 7 mV instead of 20: while LOAD_N holds REF the OTA runs open loop, and once REF floats the 4.7 fF from the OTA's output to REF (R27) divides any later move of REF, VTH's hysteresis step among them, by one plus that loop's gain.
+     - Degrades function, gain changes with nothing moving near the switch
+     - dhys raised from 26.5 to 80 mV on VTH. The model bench searches both flips on the core at each corner's VSAT (benches/model/gain.sp), the model decides the gain with them and takes S1's window to strobe A's flip, and a project row holds the hysteresis at 10 mV or more at every corner. The scene's dither was set from the flips at tt. A hysteresis carried by the VSAT line with a second load, or a gain decision that starts from the stored balance, would not depend on the OTA's loop; neither is built (doc/failures/comparator-gain-hysteresis-loop.md).
+     - model at every corner: FLIPS; scene at tt: SCENE

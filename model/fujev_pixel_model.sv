@@ -53,8 +53,15 @@ module fujev_pixel_model (
   real decision_offset = 0.0;     // input-referred offset of the event decision (V)
   real vth_coupling = 0.80912;    // REF per volt of VTH
   real vth_step = 0.0148;         // VTH event step (V)
-  real hys_step = 0.0247;         // VTH hysteresis step (V)
+  real hys_step = 0.080;          // VTH hysteresis step (V)
   real vsat = 1.93;               // VSAT level (V)
+  // BUF - VSAT at which the gain decision flips with REF loaded from VSAT,
+  // at strobe A and at strobe B after the hysteresis step, measured on the
+  // core (benches/model/gain.sp): the OTA's balance at the loaded REF is not
+  // the one stored at V*, and the OTA's output-to-REF capacitor divides any
+  // change of REF after the load opens by one plus its loop gain
+  real sat_flip_a = -0.0074;      // (V)
+  real sat_flip_b = 0.0125;       // (V)
   real x_drift = 0.083669;        // OUT drift from the leakage into X (V/s)
   real ref_drift = -0.00054659;   // REF drift (V/s)
 
@@ -72,12 +79,14 @@ module fujev_pixel_model (
   integer shot_seed = 2;          // photon and dark shot noise, drawn apart
 
   // REF's kick from the comparator's output and OUT's coupling, against
-  // OUT's move from its level as AZ opened (V against V)
+  // OUT's move from its level as AZ opened (V against V); the defaults are
+  // the model bench's table at tt, where the OTA's output-to-REF capacitor
+  // makes REF follow OUT until the OTA's output meets a rail
   int kick_points = 11;
-  real kick_u [0:15] = '{-0.24779, -0.09882, -0.04934, -0.02449, -0.00967, 0.0003, 0.01021, 0.02508,
-                         0.04982, 0.09943, 0.24827, 0, 0, 0, 0, 0};
-  real kick_v [0:15] = '{-0.01121, -0.00792, -0.00659, -0.00559, -0.00376, -0.00237, 0.00265, 0.00995,
-                         0.01306, 0.01397, 0.01581, 0, 0, 0, 0, 0};
+  real kick_u [0:23] = '{-0.24782, -0.09884, -0.04931, -0.02452, -0.00969, 0.00028, 0.01009, 0.02499,
+                         0.0497, 0.09926, 0.24821, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0};
+  real kick_v [0:23] = '{-0.07478, -0.06282, -0.04298, -0.02283, -0.01022, -0.00162, 0.00686, 0.01976,
+                         0.04095, 0.07148, 0.07883, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0};
 
   int protocol_errors = 0;
 
@@ -102,6 +111,7 @@ module fujev_pixel_model (
   real ref_held = 0.0;
   real vth_held = 0.0;
   real t_ref = 0.0;
+  logic ref_loaded = 1'b0;        // REF last set by the VSAT load, not by AZ
   real t_ovf_open = -1.0;
   logic [4:0] last_conflicts = '0;
 
@@ -168,6 +178,8 @@ module fujev_pixel_model (
     else if (name == "vth_step") vth_step = value;
     else if (name == "hys_step") hys_step = value;
     else if (name == "vsat") vsat = value;
+    else if (name == "sat_flip_a") sat_flip_a = value;
+    else if (name == "sat_flip_b") sat_flip_b = value;
     else if (name == "x_drift") x_drift = value;
     else if (name == "ref_drift") ref_drift = value;
     else if (name == "noise_on") noise_on = value;
@@ -182,8 +194,8 @@ module fujev_pixel_model (
     else if (name == "seed") seed = integer'(value);
     else if (name == "shot_seed") shot_seed = integer'(value);
     else if (name == "kick_points") kick_points = int'(value);
-    else if ($sscanf(name, "kick_u_%d", index) == 1 && index >= 0 && index < 16) kick_u[index] = value;
-    else if ($sscanf(name, "kick_v_%d", index) == 1 && index >= 0 && index < 16) kick_v[index] = value;
+    else if ($sscanf(name, "kick_u_%d", index) == 1 && index >= 0 && index < 24) kick_u[index] = value;
+    else if ($sscanf(name, "kick_v_%d", index) == 1 && index >= 0 && index < 24) kick_v[index] = value;
     else begin
       $display("fujev_pixel_model: unknown parameter %0s", name);
       $fatal(1);
@@ -280,8 +292,13 @@ module fujev_pixel_model (
   // The auto-zero stores the OTA's own offset with REF, so the decision adds
   // it back. The inverter is cut off at its header while ENRD is low, and
   // the level shifter is then taken to read high.
+  // With REF loaded from VSAT and BUF at the input, the decision is BUF
+  // against VSAT plus the flip measured for the strobe, A at VTH's rest and B
+  // with its hysteresis step.
   function automatic logic cmp();
     if (!enrd) return 1'b1;
+    if (ref_loaded && load_n && sat && !az)
+      return buf_level() - vsat > (vth_hys ? sat_flip_b : sat_flip_a);
     return comparator_input() - ref_level(vth_level(vth_up, vth_down, vth_hys)) + offset
            > decision_offset;
   endfunction
@@ -424,8 +441,10 @@ module fujev_pixel_model (
       ref_held = out_az + offset + gaussian($sqrt(BOLTZMANN * temperature / c_ref));
       vth_held = vth_level(vth_up, vth_down, vth_hys);
       t_ref = now();
+      ref_loaded = 1'b0;
     end
     if (!last_load_n && load_n) begin
+      ref_loaded = 1'b1;
       ref_held = vsat;
       vth_held = vth_level(vth_up, vth_down, vth_hys);
       t_ref = now();

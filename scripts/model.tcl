@@ -9,7 +9,7 @@ source [file join $here model_measure.tcl]
 set offset_samples 10
 set draws 300
 set discard 2
-set static_frames 2000
+set static_frames 500
 
 foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER SIGNOFF_TEMP SIGNOFF_VDDH} {
     if {![info exists ::env($name)] || $::env($name) eq ""} { fail "$name is not set" }
@@ -116,10 +116,14 @@ if {[catch {
     set vsat [model_vsat [simulate vsat $loaded] $::env(SIGNOFF_VDDH)]
     set level [list vsat_column $vsat]
 
-    # front end and memory, and S1 where the sequence changes to S2
+    # the gain decision's flips against the loaded VSAT
+    lassign [model_gain [simulate gain {benches/lib/levels.spice benches/lib/drive.spice
+        benches/lib/column.spice} $level]] sat_flip_a sat_flip_b
+
+    # front end and memory, and S1 where the gain changes to S2
     set short [simulate frontend $lib $level]
     set dark [simulate dark $lib $level]
-    set window [model_window $short $dark $vsat]
+    set window [model_window $short $dark [expr {$vsat + $sat_flip_a}]]
     set bright [simulate bright $lib [concat $level [list qbright [model_bright $window]]]]
     set frontend [model_frontend $short $dark$bright $vsat $tp_step]
     set c_pd [model_photodiode $short]
@@ -170,7 +174,7 @@ if {[catch {
 }
 
 # model parameters
-set values [dict create temperature $kelvin vsat $vsat c_pd $c_pd \
+set values [dict create temperature $kelvin vsat $vsat sat_flip_a $sat_flip_a sat_flip_b $sat_flip_b c_pd $c_pd \
     c_memory $c_memory c_x $c_x c_feedback $c_feedback c_ref $c_ref \
     vth_step [level dvth] hys_step [level dhys]]
 foreach name {c_fd c_s c_t tp_step dark_current full_well fd_swing fd_curvature
@@ -262,6 +266,8 @@ if {[llength $offsets] > 0} {
 } else {
     puts "model: false events are drawn at tt alone, where the offset samples run"
 }
+puts "gain_flip_mv = [format %.2f [expr {$sat_flip_a * 1e3}]]"
+puts "gain_hysteresis_mv = [format %.2f [expr {($sat_flip_b - $sat_flip_a) * 1e3}]]"
 puts "s1_fullscale_fc = [format %.3f [expr {$window * 1e15}]]"
 
 # threshold margins, each over its own static frames

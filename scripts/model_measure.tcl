@@ -131,13 +131,14 @@ proc model_s1_fit {frames s1_dark_long t_long} {
     return [list $zero $gain [expr {-$bend}] $dark_current]
 }
 
-# S1's window of light to VSAT in a real frame, from the short frames and
+# S1's window of light to the gain switch (VSAT plus the flip of strobe A)
+# in a real frame, from the short frames and
 # the real dark frame
-proc model_window {short_text dark_text vsat} {
+proc model_window {short_text dark_text switch} {
     set dark [lindex [model_records $dark_text long] 0]
     lassign [model_volts $dark s1 integration] s1_dark t_long
     lassign [model_s1_fit [model_records $short_text frame] $s1_dark $t_long] zero g1 h1 dark_current
-    set window [expr {[model_s1_charge [expr {$zero - $vsat}] $g1 $h1] - $dark_current * $t_long}]
+    set window [expr {[model_s1_charge [expr {$zero - $switch}] $g1 $h1] - $dark_current * $t_long}]
     if {$window <= 0} { error "S1 is below VSAT in darkness" }
     return $window
 }
@@ -150,6 +151,18 @@ proc model_vsat {text vddh} {
     set level [lindex [model_volts [lindex $records 0] level] 0]
     if {$level >= $vddh} { error "VSAT at $level V is not below VDDH" }
     return $level
+}
+
+# The gain decision's flips, BUF - VSAT in V at strobes A and B, from the
+# core's search; both ends of its bracket must have decided as expected
+proc model_gain {text} {
+    set records [model_records $text gain]
+    if {[llength $records] != 1} { error "the gain decision run needs one line" }
+    set record [lindex $records 0]
+    foreach name {sata satb runs bad} { set $name [model_field $record $name] }
+    if {$bad != 0} { error "the gain decision's bracket did not hold at its ends" }
+    if {$runs < 4} { error "the gain decision's search made $runs runs" }
+    return [list $sata $satb]
 }
 
 # Front end, memory and dark current from the short and real frames

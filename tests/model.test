@@ -162,6 +162,17 @@ test vsat-missing "an unmeasured, garbled, doubled or missing VSAT fails" -body 
         [catch {model_vsat "" 3.3}]
 } -result {1 1 1 1}
 
+test gain-known "the gain decision's flips in the order of the strobes" -body {
+    model_gain [case gain_run.log]
+} -result {-0.0108125 0.0098125}
+
+test gain-fails "a bad bracket, a garbled value, too short a search or no line fails" -body {
+    list [catch {model_gain [case gain_bad_bracket.log]}] \
+        [catch {model_gain [case gain_garbled.log]}] \
+        [catch {model_gain [case gain_short.log]}] \
+        [catch {model_gain [case vsat_run.log]}]
+} -result {1 1 1 1}
+
 test window-reference "a VSAT 3.4 fC of light below S1's dark level gives that window" -body {
     lassign [frontend_text 2.42 6.7e13 0 20e-15 12.8e-15 101e-15 0.99 2.6e-15] short long
     set dark [expr {2.42 - 6.7e13 * 20e-15 * 989.4e-6}]

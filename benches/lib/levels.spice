@@ -19,9 +19,15 @@
 .param vab_level=1.8
 * threshold line: rest, event step, gain hysteresis step
 * REF carries its wiring and the 4.7 fF from the OTA output beside CREF in the
-* drawn core, so VTH moves REF by about 0.754 of its step. 15.9 mV gives the
-* 12 mV event threshold and 26.5 mV the 20 mV hysteresis at REF.
-.param vth_rest=1.0 dvth=0.0159 dhys=0.0265
+* drawn core, so VTH moves REF by about 0.754 of its step, and 15.9 mV gives
+* the 12 mV event threshold. The gain decision starts from REF loaded from
+* VSAT with the OTA's output wherever S1's distance from VSAT put it, and the
+* 4.7 fF then divides any later move of REF by one plus the OTA's loop gain,
+* so 26.5 mV gave only 5 to 7 mV of hysteresis at BUF. 80 mV gives about
+* 20 mV at tt (benches/model/gain.sp); the OTA's output reaches its rail
+* during the step, so the hysteresis is not linear in dhys and moves with
+* the corner.
+.param vth_rest=1.0 dvth=0.0159 dhys=0.080
 * column reference current
 .param iref=0.3u
 * test pulse step for 25 mV at BUF through the 2.6 fF test capacitor

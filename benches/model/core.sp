@@ -3,9 +3,12 @@
 * Frames of 40 us. SF1OUT steps at each frame start, ahead of SMP1, so BUF
 * steps from the stored frame to the next by about 0, +-10, +-25, +-50,
 * +-100 and +-250 mV around 2.1 V, the middle of the range that the light
-* sequence uses. The small steps map REF's kick from the comparator's
-* output, which moves REF by about 15 mV between a low and a high output.
-.param tframe=40u t0=2u base=1.1 nframe=13
+* sequence uses, and then +-35, +-70 and +-150 mV. The steps map REF's kick
+* from the comparator's output: the 4.7 fF from the OTA's output to REF
+* makes REF follow OUT by about 0.7 of its move until the OTA's output
+* reaches a rail, between 50 and 100 mV at tt, and the extra steps place
+* that bend for the model's table.
+.param tframe=40u t0=2u base=1.1 nframe=19
 
 * supplies and steady lines
 VDDH vddh 0 {vddh}
@@ -39,7 +42,13 @@ VSF sf_src 0 PWL(0 {base}
 + {t0+9*tframe} {base} {t0+9*tframe+20n} {base+0.1}
 + {t0+10*tframe} {base+0.1} {t0+10*tframe+20n} {base}
 + {t0+11*tframe} {base} {t0+11*tframe+20n} {base+0.25}
-+ {t0+12*tframe} {base+0.25} {t0+12*tframe+20n} {base})
++ {t0+12*tframe} {base+0.25} {t0+12*tframe+20n} {base}
++ {t0+13*tframe} {base} {t0+13*tframe+20n} {base+0.035}
++ {t0+14*tframe} {base+0.035} {t0+14*tframe+20n} {base}
++ {t0+15*tframe} {base} {t0+15*tframe+20n} {base+0.07}
++ {t0+16*tframe} {base+0.07} {t0+16*tframe+20n} {base}
++ {t0+17*tframe} {base} {t0+17*tframe+20n} {base+0.15}
++ {t0+18*tframe} {base+0.15} {t0+18*tframe+20n} {base})
 RSF sf_src sf1out 1k
 
 * memory reads S1 throughout
