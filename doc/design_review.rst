@@ -231,4 +231,4 @@ The signed-off pixel (core drawn and extracted, model, sequencer and flow, three
      - With VSAT from the dark reference the scene at tt decoded its last four frames wrong, where S1 dithers inside the gain hysteresis while the pixel reads S2, and the model bench missed its agreement row by 182 mV at ff_hot, where the transistors kept S1 at 1.1 of the model's window. A search on the core put strobe A's flip 7 to 17 mV below VSAT and the hysteresis at 5 to 7 mV instead of 20: while LOAD_N holds REF the OTA runs open loop, and once REF floats the 4.7 fF from the OTA's output to REF (R27) divides any later move of REF, VTH's hysteresis step among them, by one plus that loop's gain.
      - Degrades function, gain changes with nothing moving near the switch
      - dhys raised from 26.5 to 80 mV on VTH. The model bench searches both flips on the core at each corner's VSAT (benches/model/gain.sp), the model decides the gain with them and takes S1's window to strobe A's flip, and a project row holds the hysteresis at 10 mV or more at every corner. The scene's dither was set from the flips at tt. A hysteresis carried by the VSAT line with a second load, or a gain decision that starts from the stored balance, would not depend on the OTA's loop; neither is built (doc/failures/comparator-gain-hysteresis-loop.md).
-     - model at every corner: FLIPS; scene at tt: SCENE
+     - model at every corner (signoff sim of d38833a): strobe A's flip 10.8, 2.9 and 16.8 mV below VSAT and the hysteresis 20.6, 32.3 and 18.0 mV at tt, ss_cold and ff_hot, with the model within 0.51, 1.68 and 1.58 mV of the transistors; scene at tt: no wrong event
