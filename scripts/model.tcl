@@ -9,7 +9,7 @@ source [file join $here model_measure.tcl]
 set offset_samples 10
 set draws 300
 set discard 2
-set static_frames 500
+set static_frames 2000
 
 foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER SIGNOFF_TEMP SIGNOFF_VDDH} {
     if {![info exists ::env($name)] || $::env($name) eq ""} { fail "$name is not set" }
