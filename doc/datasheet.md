@@ -69,7 +69,7 @@ CLR only forces the memory selection to S1 and clears no latch.
 | VSAT | from the column's dark reference | S1's switch point, about 3.4 fC of light below S1's dark level at every corner |
 | STEP | 1.3 V, 0 V from 2.5 to 10 us | the dark reference's test capacitor (2.6 fF), which takes about 3.4 fC off its FD |
 | VAB | 1.8 V | anti-blooming clamp gate, holds FD at 0.93 to 1.14 V under 200 fC |
-| VTH steps | 15.9 mV for the event threshold, 26.5 mV for the hysteresis | VTH moves REF by about 0.75 of its step, because REF carries its wiring in the drawn core and the 4.7 fF capacitor from the OTA output beside CREF, so REF steps by 12 mV and 20 mV |
+| VTH steps | 15.9 mV for the event threshold, 80 mV for the hysteresis | VTH moves REF by about 0.75 of its step, because REF carries its wiring in the drawn core and the 4.7 fF capacitor from the OTA output beside CREF, so REF steps by 12 mV. In the gain decision REF starts from the VSAT load with the OTA's output away from its stored balance, and the 4.7 fF then divides a later move of REF by one plus the OTA's loop gain, so the 80 mV step gives about 20 mV of hysteresis at BUF at tt, not 60 |
 | IREF | 0.3 uA | the column masters run at four times IREF in four copies of the pixel device, so each pixel sink and source carries 0.3 uA (the amplifier's source 0.45 uA) |
 | TP step | 0.136 V | 25 mV at BUF at tt (23 to 26 mV over the corners) |
 
@@ -171,12 +171,12 @@ The model (model/fujev_pixel_model.sv, module fujev_pixel_model) is a real-numbe
 | memory | BUF holds the selected sample, with its droop, and the selection follows CLR, STORE and GAIN |
 | OUT | V* - G (BUF - BUF on X), within V* plus or minus its swing, with the drift of X |
 | REF | V* plus the stored offset, plus 0.81 of VTH's step, plus the measured kick of the comparator's output |
-| gain choice | strobe A against VSAT, strobe B against VSAT plus the hysteresis, chosen by GAIN_PREV |
+| gain choice | BUF against VSAT plus strobe A's measured flip, or plus strobe B's after the hysteresis step, chosen by GAIN_PREV |
 | noise | kT/C of FD reset (on C_FD + C_S, split by OVF), photodiode transfer, memory sampling, the amplifier's reset on X and REF's auto-zero, and the followers' and amplifier's noise from .noise, each a seeded Gaussian draw, and photon and dark shot noise (variance q Q) on every charge increment from a seed of its own |
 
 The model flags a control sequence that the transistors would not survive (for example SMP2 opening after ENFE falls, a strobe while ENRD is low, or AZ opening before PHI1), prints it and counts it in protocol_errors. The sequencer's bench fails on any such count.
 
-The model bench (scripts/model.tcl, run by signoff at every corner) first runs the column's dark reference for two real 1 ms frames in darkness and takes VSAT from its line at the end of LOAD_N. It then simulates the front end with the memory, the core, the drift and the followers' noise through the same netlists as the other benches, with the core extracted, and writes the model's parameters. It then runs the whole pixel with its column over nine real 1 ms frames, with light levels set from S1's window at the corner: two dark frames, an ON, an OFF and an ON in S1, a change to S2, an ON and an OFF in S2, and a change back to S1. The model runs the same frames, and error_mv is the worst difference of OUT - REF just before the threshold step over the seven decided frames. At tt it also runs the offset bench over ten fixed mismatch seeds for the offset's sigma, and draws 300 dark frames with offset and noise for the noise floor and the false events at the 12 mV threshold.
+The model bench (scripts/model.tcl, run by signoff at every corner) first runs the column's dark reference for two real 1 ms frames in darkness and takes VSAT from its line at the end of LOAD_N. It then searches the gain decision's flips on the core alone with REF loaded from that VSAT (benches/model/gain.sp), and takes S1's window to strobe A's flip. It then simulates the front end with the memory, the core, the drift and the followers' noise through the same netlists as the other benches, with the core extracted, and writes the model's parameters. It then runs the whole pixel with its column over nine real 1 ms frames, with light levels set from S1's window at the corner: two dark frames, an ON, an OFF and an ON in S1, a change to S2, an ON and an OFF in S2, and a change back to S1. The model runs the same frames, and error_mv is the worst difference of OUT - REF just before the threshold step over the seven decided frames. At tt it also runs the offset bench over ten fixed mismatch seeds for the offset's sigma, and draws 300 dark frames with offset and noise for the noise floor and the false events at the 12 mV threshold.
 
 ![OUT minus REF before the threshold step, transistors and model, at tt](plots/model.png)
 
@@ -244,10 +244,10 @@ At the crossings of the ranges and over mismatch, see doc/crossings.md and doc/m
 
 ## Limitations
 
-S1's window is 2.1 to 4.7 fC of light above darkness over the corners and crossings, because VSAT follows S1's dark level but the reference's fixed charge follows the MIM capacitor's corner while S1's bend follows the photodiode's full well. At ff with high resistors and capacitors the gain switches at 5 fC, the last point at which S1 still holds its slope, and at fs, 70 C and high supplies the window is 2.1 fC, so both ends have little margin. The frame benches cap the time step, because a latch flipped under a 0.2 us step at ss_cold (see the design notes). The core is drawn at 3800 um2 in two rows of transistors beside its capacitors, which sets the 75 um pitch; placing the MIM capacitors over the transistors would shrink it.
+S1's window is 2.1 to 5.0 fC of light above darkness over the corners and crossings (make crossings on 97cd397, doc/crossings.md: 2.11 fC at fs_hot_high, 4.99 fC at sf_cold_low), because VSAT follows S1's dark level but the reference's fixed charge follows the MIM capacitor's corner while S1's bend follows the photodiode's full well. At ff with high resistors and capacitors the gain switches at 5 fC, the last point at which S1 still holds its slope, and at fs, 70 C and high supplies the window is 2.1 fC, so both ends have little margin. In the same record the DN threshold is 8.2 mV at ss, 70 C and low supplies, under the 9 mV that the threshold rows hold at the locked corners (listed in signoff/pending); UP stays within 10.5 to 12.5 mV at every crossing. The frame benches cap the time step, because a latch flipped under a 0.2 us step at ss_cold (see the design notes). The core is drawn at 3800 um2 in two rows of transistors beside its capacitors, which sets the 75 um pitch; placing the MIM capacitors over the transistors would shrink it.
 
 The dynamic range on the model is 79.9 dB at tt, short of the specification's 80 dB stretch row, because S2's full scale (119 fC) is a little below the plan's and the single-frame floor in darkness is 75.5 electrons, led by FD reset and the photodiode's transfer. It is listed in signoff/pending. The model bench's offset sigma comes from ten mismatch seeds, against thirty in the offset row. The model takes OUT - REF with the comparator's kick on REF as the transistors show it, but its decision compares OUT with REF without the kick, and no bench has compared the model's decisions with the transistors' at the very edge of the threshold.
 
 The sequencer's flow times both corners with the flow's one nominal RC extraction, not with maximum RC at the slow corner and minimum RC at the fast one. The setup slack leaves 57 ns to spare, so only the fast corner's hold slack (0.11 ns) could move noticeably. The level shifters and multiplexers between the sequencer and the pixel are outside this IP and were not simulated.
 
-REF is loaded from VSAT 0.1 to 0.3 V above V*, where the OTA's balance differs from the one stored at V*, so the gain decision sits 10 to 60 mV from the loaded REF (doc/failures/comparator-gain-decision-offset.md). The offset moves the switch point by 0.2 to 1 fC of light and was allowed for in the STEP level. Strobes A and B see the same offset, so the 20 mV of hysteresis between them holds. STEP is a new column line that the sequencer drives (output step) and the benches drive from the testbed, with its timing written beside the RTL's by hand, as every other line of the benches' drive is.
+REF is loaded from VSAT 0.1 to 0.3 V above V*, where the OTA's balance differs from the one stored at V*, so strobe A flips 10.8, 2.9 and 16.8 mV below VSAT at BUF at tt, ss_cold and ff_hot, and the hysteresis between strobes A and B is 20.6, 32.3 and 18.0 mV (the model bench's search on the extracted core, signoff sim of d38833a). The hysteresis moves with the corner because the OTA's output-to-REF capacitor divides VTH's step by one plus the OTA's loop gain once the load opens, and the OTA's output meets its rail during the step (doc/failures/comparator-gain-hysteresis-loop.md). Both flips move the switch by a fraction of 1 fC of light and were allowed for in the STEP level; the model decides the gain with the measured flips. STEP is a new column line that the sequencer drives (output step) and the benches drive from the testbed, with its timing written beside the RTL's by hand, as every other line of the benches' drive is.
