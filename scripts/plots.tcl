@@ -14,7 +14,6 @@ set fullscaleLog build/signoff/fujev.sim.fullscale/spec/fullscale/tt/run.log
 set sceneLog build/signoff/fujev.sim.scene/spec/scene/tt/run.log
 set noiseLog build/signoff/fujev.sim.noise/spec/noise/tt/run.log
 set modelLog build/signoff/fujev.sim.model/spec/model/tt/command.log
-set levelsFile benches/lib/levels.spice
 set buildFolder build/plots
 set plotFolder doc/plots
 
@@ -32,15 +31,6 @@ proc write_text {path text} {
     close $handle
 }
 
-# Read the VSAT level of the benches
-proc read_vsat {path} {
-    set text [read_text $path]
-    if {![regexp {vsat_level\s*=\s*(\S+)} $text -> vsat] || ![is_number $vsat]} {
-        fail "no vsat_level parameter in $path"
-    }
-    return $vsat
-}
-
 # Read the full-scale points and figures
 proc read_fullscale {path} {
     set text [read_text $path]
@@ -48,27 +38,30 @@ proc read_fullscale {path} {
     set figures {}
     foreach line [split $text "\n"] {
         set line [string trim $line]
-        if {[regexp {^(s1_fc|s2_fc|s1_dark_v|s2_dark_v)\s*=\s*(\S+)$} $line -> name value]} {
+        if {[regexp {^(s1_fc|s2_fc|s1_dark_v|s2_dark_v|vsat_dark_v)\s*=\s*(\S+)$} $line -> name value]} {
             if {![is_number $value]} { fail "not a number in: $line" }
             dict set figures $name $value
             continue
         }
         if {![string match "point *" $line]} { continue }
 
-        # skip the dark point after the brightest, which reads S1 alone for lag
-        if {[regexp {^point\s+\d+:\s+\S+\s+fC,\s+S1\s+\S+\s+V,\s+S2 not read$} $line]} { continue }
+        # Points below the gain's switch read S1 alone, and so does the dark
+        # point after the brightest; S2 is then left undefined for gnuplot.
         set pattern {^point\s+(\d+):\s+(\S+)\s+fC,\s+S1\s+(\S+)\s+V,\s+S2\s+(\S+)\s+V$}
-        if {![regexp $pattern $line -> index charge s1 s2]} {
+        set alone {^point\s+(\d+):\s+(\S+)\s+fC,\s+S1\s+(\S+)\s+V,\s+S2 not read$}
+        if {[regexp $alone $line -> index charge s1]} {
+            set s2 NaN
+        } elseif {![regexp $pattern $line -> index charge s1 s2]} {
             fail "unreadable point line in $path: $line"
         }
         foreach value [list $charge $s1 $s2] {
-            if {![is_number $value]} { fail "not a number in: $line" }
+            if {$value ne "NaN" && ![is_number $value]} { fail "not a number in: $line" }
         }
         if {$index != [llength $points]} { fail "point [llength $points] missing or out of order in $path" }
         lappend points [list $charge $s1 $s2]
     }
     if {[llength $points] == 0} { fail "no point lines in $path" }
-    foreach name {s1_fc s2_fc s1_dark_v s2_dark_v} {
+    foreach name {s1_fc s2_fc s1_dark_v s2_dark_v vsat_dark_v} {
         if {![dict exists $figures $name]} { fail "no $name line in $path, so the run did not finish" }
     }
     return [list $points $figures]
@@ -362,7 +355,7 @@ plot "@DATA@" using ($1 - 0.18):3 with boxes linecolor rgb "#1f77b4" title "tran
 
 # Read the logs, write the data, run gnuplot and copy the PNGs
 proc main {argv} {
-    global root fullscaleLog sceneLog noiseLog modelLog levelsFile buildFolder plotFolder
+    global root fullscaleLog sceneLog noiseLog modelLog buildFolder plotFolder
     cd $root
     foreach {option value} $argv {
         switch -- $option {
@@ -380,8 +373,9 @@ proc main {argv} {
 
     # Read the full-scale log
     report "reading $fullscaleLog"
-    set vsat [read_vsat $levelsFile]
     lassign [read_fullscale $fullscaleLog] points figures
+    # VSAT as the column's dark reference made it in the dark frame
+    set vsat [dict get $figures vsat_dark_v]
     report [format "%d points, S1 full scale %.2f fC, S2 linear to %.1f fC, VSAT %s V" \
         [llength $points] [dict get $figures s1_fc] [dict get $figures s2_fc] $vsat]
 
