@@ -1,6 +1,6 @@
 # Fujev
 
-Fujev is a global-shutter frame-difference event pixel for SKY130, for always-on vision chips that wake a processor only when something moves. It is a 4T pixel with a lateral overflow integration capacitor (LOFIC), read at a high gain (S1, the floating diffusion alone) and a low gain (S2, the diffusion with the 100 fF overflow capacitor), stored in an in-pixel analog memory and differenced against the previous frame inside the pixel. A comparator decides ON and OFF events against a 12 mV threshold and chooses the gain of each frame with 20 mV of hysteresis, against a VSAT level that a dark reference pixel in each column sets a fixed charge below S1's dark level, and latches hold the result for the column. Every analog node runs on the 3.3 V supply in g5v0d10v5 devices and the latches run on 1.8 V. The readout is power-gated between frames.
+Fujev is a global-shutter frame-difference event pixel for SKY130, for always-on vision chips that wake a processor only when something moves. It is a 4T pixel with a lateral overflow integration capacitor (LOFIC), read at a high gain (S1, the floating diffusion alone) and a low gain (S2, the diffusion with the 100 fF overflow capacitor), stored in an in-pixel analog memory and differenced against the previous frame inside the pixel. A comparator decides ON and OFF events against a 12 mV threshold and chooses the gain of each frame with about 20 mV of hysteresis at BUF, against a VSAT level that a dark reference pixel in each column sets a fixed charge below S1's dark level, and latches hold the result for the column. Every analog node runs on the 3.3 V supply in g5v0d10v5 devices and the latches run on 1.8 V. The readout is power-gated between frames.
 
 The IP is hand-written SPICE in `cells/`, one block a file, simulated with the kit's models in ngspice. The family of pixels that Fujev belongs to is described in "CDS Free Frame Differencing Event Vision Pixel with Lateral Overflow Capacitor for Dynamic Range Extension" (Jaklin, García-Lesta, López, Brea), section II, and in "Global Shutter CMOS Vision Sensors and Event Cameras for On-Chip Dynamic Information" (the same group, 2023).
 

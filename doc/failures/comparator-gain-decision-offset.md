@@ -7,4 +7,4 @@ With VSAT from the column's dark reference, REF is loaded 0.1 to 0.3 V above V* 
 Not traced to a device. The OTA is auto-zeroed at V* and decides the gain with both inputs well above it, so its balance is not the one stored. Its output also kicks REF through the input device's gate-drain capacitance by an amount that depends on how far it swings (doc/failures/model-ref-kick.md).
 
 ## Fix
-None in the comparator. fullscale prints the bracket of the decision's threshold against the loaded REF from the points on either side of the switch, and holds the switch itself to S1's window and bend rather than to REF within a few millivolts. The offset moves the switch by 0.2 to 1 fC of light, and the reference's step was chosen with it. Strobes A and B see the same offset, so the 20 mV of hysteresis between them stays.
+None in the comparator. fullscale prints the bracket of the decision's threshold against the loaded REF from the points on either side of the switch, and holds the switch itself to S1's window and bend rather than to REF within a few millivolts. The offset moves the switch by 0.2 to 1 fC of light, and the reference's step was chosen with it. Strobes A and B see the same offset; the hysteresis between them turned out to be divided by the OTA's output-to-REF loop (doc/failures/comparator-gain-hysteresis-loop.md), which also has the flips measured on the core at each corner.
