@@ -102,6 +102,22 @@ proc read_printed {folder bench names} {
     return [list $places $printed]
 }
 
+# One figure's cells across the places, joined for a table row, with a dash
+# where it was not made; the values dict is keyed figure then place, or
+# place then figure when order is {place name}
+proc table_cells {values figure places {order {name place}}} {
+    set cells {}
+    foreach place $places {
+        set keys [expr {$order eq {name place} ? [list $figure $place] : [list $place $figure]}]
+        if {[dict exists $values {*}$keys]} {
+            lappend cells [dict get $values {*}$keys]
+        } else {
+            lappend cells -
+        }
+    }
+    return [join $cells { | }]
+}
+
 proc main {argv} {
     if {[llength $argv] ni {4 5 6}} { fail "usage: corner_table.tcl VALUES OUTPUT TITLE COMMAND ?RUNS? ?BENCH:FIGURES?" }
     lassign $argv source target title command runs wanted
@@ -117,15 +133,7 @@ proc main {argv} {
     append text "| Row | Unit | [join $places { | }] |\n"
     append text "|---|---|[string repeat {---|} [llength $places]]\n"
     foreach figure $figures {
-        set cells {}
-        foreach place $places {
-            if {[dict exists $values $figure $place]} {
-                lappend cells [dict get $values $figure $place]
-            } else {
-                lappend cells -
-            }
-        }
-        append text "| $figure | [dict get $units $figure] | [join $cells { | }] |\n"
+        append text "| $figure | [dict get $units $figure] | [table_cells $values $figure $places] |\n"
     }
 
     # list the missed checks, which explain a dash or a figure left out
@@ -149,15 +157,7 @@ proc main {argv} {
         append text "| Figure | [join $runs_at { | }] |\n"
         append text "|---|[string repeat {---|} [llength $runs_at]]\n"
         foreach name $names {
-            set cells {}
-            foreach place $runs_at {
-                if {[dict exists $printed $place $name]} {
-                    lappend cells [dict get $printed $place $name]
-                } else {
-                    lappend cells -
-                }
-            }
-            append text "| $name | [join $cells { | }] |\n"
+            append text "| $name | [table_cells $printed $name $runs_at {place name}] |\n"
         }
     }
     set handle [open $target w]
