@@ -216,17 +216,17 @@ The signed-off pixel (core drawn and extracted, model, sequencer and flow, three
      - make crossings printed no S2/S1 at any crossing, while the pending list named only one. fullscale printed its figures only when every check held, and its runs may also have met signoff's time-out under 35 runs at once.
      - Undermines row 3 beyond the three corners
      - fullscale prints every figure it finds and names each failed check on a miss line, the corner table lists each run's misses, simulator errors and runs that printed nothing, make crossings clears its folder first, and fullscale has a 60-minute limit (doc/failures/fullscale-crossings-record.md).
-     - make crossings, recorded in doc/crossings.md
+     - make crossings on 97cd397, recorded in doc/crossings.md: S2/S1 30.2 to 41.6 and S1's window 2.11 to 4.99 fC at the seven crossings, with each run's own checks held and the corner table listing S1's window, switch and bend at each
    * - R27
      - A step of about 0.8 fC in S2 right after the change from S1 decoded ON at ff_hot. The coupled inverter's auto-zero switch lifted its input by 64 to 76 mV as it opened, so UP fired a few millivolts from balance.
      - Breaks function at a locked corner
      - A dummy on the inverter input driven from AZI_N through an inverter on VDD, CC raised from 20 to 52 fF, and 4.7 fF from the OTA output to REF so the OTA settles before the inverter stores its zero. The VTH steps were re-set for REF's new load (15.9 and 26.5 mV). doc/failures/comparator-inverter-switch-lift.md has the thresholds before and after.
-     - threshold at every corner: UP 11.74, 11.34 and 11.50 mV and DN 10.96, 10.29 and 11.11 mV at tt, ss_cold and ff_hot, and frames with a sub-threshold step after each gain change decides every frame right at every corner (README results). The ten mismatch seeds of make mc have not been run on this design
+     - threshold at every corner: UP 11.74, 11.34 and 11.50 mV and DN 10.96, 10.29 and 11.11 mV at tt, ss_cold and ff_hot, and frames with a sub-threshold step after each gain change decides every frame right at every corner (README results). make mc on d38833a over ten mismatch seeds at tt: UP 11.31 to 11.68 mV and DN 10.16 to 11.44 mV, and no wrong event in test mode or frames at any seed (doc/mismatch.md)
    * - R28
      - VSAT was one fixed level while S1's dark level moves by 0.77 V over the corners, so S1's window closed at fs, 70 C and high supplies and outran S1's full well at sf, 0 C and low supplies.
      - Degrades function, the high gain lost at one end
      - VSAT comes from a dark reference pixel in each column (cells/fujev_vsat.spice): a shielded front end and memory on the column's lines whose test capacitor takes a fixed charge from the STEP line, buffered onto the VSAT line while ENRD is high. VSAT then sits about 3.4 fC of light below S1's dark level at every corner (doc/failures/vsat-fixed-level.md, vsat-step-after-bend.md).
-     - fullscale at every corner: S1's window 3.42, 4.87 and 2.31 fC and S2/S1 35.0, 31.6 and 36.6 at tt, ss_cold and ff_hot (README results). fullscale alone at the seven crossings, before the comparator's change, gave windows of 2.08 to 4.60 fC and S2/S1 of 30.7 or more with the gain switching before S1 bends; make crossings has not been run on the whole design. The gain decision at the loaded REF is R29
+     - fullscale at every corner: S1's window 3.42, 4.87 and 2.31 fC and S2/S1 35.0, 31.6 and 36.6 at tt, ss_cold and ff_hot (README results). make crossings on 97cd397 gave S1's window 2.11 to 4.99 fC and S2/S1 30.2 to 41.6 at the seven crossings, with the gain switching no later than S1's bend at each (doc/crossings.md). The gain decision at the loaded REF is R29
    * - R29
      - With VSAT from the dark reference the scene at tt decoded its last four frames wrong, where S1 dithers inside the gain hysteresis while the pixel reads S2, and the model bench missed its agreement row by 182 mV at ff_hot, where the transistors kept S1 at 1.1 of the model's window. A search on the core put strobe A's flip 7 to 17 mV below VSAT and the hysteresis at 5 to 7 mV instead of 20: while LOAD_N holds REF the OTA runs open loop, and once REF floats the 4.7 fF from the OTA's output to REF (R27) divides any later move of REF, VTH's hysteresis step among them, by one plus that loop's gain.
      - Degrades function, gain changes with nothing moving near the switch
