@@ -33,17 +33,18 @@ XLOAD pdl tx rst ovf tp vrst vab smp1 smp2 enfe enrd phi1_n vsat vth
 .ic v(xload.xlat.um)=0 v(xload.xlat.dm)=0 v(xload.xlat.gm)=0 v(xload.xlat.pm)=0
 
 * Step SF1OUT at each frame start, ahead of SMP1. Frames 0 to 2 hold the
-* base level (frame 2 gives the zero step), then every step of +d is
-* followed by a return to base, which gives -d. Frames 7 to 9 take BUF to
-* the ends of its range and back, to check that x stays between the rails.
+* base level (frame 2 gives the zero step), then a step of +100 mV is
+* followed by the return to base, which gives -100 mV. Frames 5 to 7 take
+* BUF to the ends of its range and back, to check that x stays between the
+* rails. The gain is the slope through the zero step and both 100 mV steps;
+* the former +-50 mV pair, within 0.1% of the same slope at every corner,
+* was left out to save two frames in each of the bench's six runs.
 VSF sf_src 0 PWL(0 {base}
-+ {t0+3*tframe} {base} {t0+3*tframe+20n} {base+0.05}
-+ {t0+4*tframe} {base+0.05} {t0+4*tframe+20n} {base}
-+ {t0+5*tframe} {base} {t0+5*tframe+20n} {base+0.1}
-+ {t0+6*tframe} {base+0.1} {t0+6*tframe+20n} {base}
-+ {t0+7*tframe} {base} {t0+7*tframe+20n} {low}
-+ {t0+8*tframe} {low} {t0+8*tframe+20n} {high}
-+ {t0+9*tframe} {high} {t0+9*tframe+20n} {low})
++ {t0+3*tframe} {base} {t0+3*tframe+20n} {base+0.1}
++ {t0+4*tframe} {base+0.1} {t0+4*tframe+20n} {base}
++ {t0+5*tframe} {base} {t0+5*tframe+20n} {low}
++ {t0+6*tframe} {low} {t0+6*tframe+20n} {high}
++ {t0+7*tframe} {high} {t0+7*tframe+20n} {low})
 RSF sf_src sf1out 1k
 
 * memory reads S1 throughout
@@ -58,7 +59,7 @@ XCORE buf out phi1_n enrd vbn vbp vcasn vsat vth sat load_n az
 + azi_n cmp vddh vdd 0 fujev_core
 CCMP cmp 0 2f
 
-.tran 20n {t0+10*tframe}
+.tran 20n {t0+8*tframe}
 
 .control
 set noaskquit
@@ -67,7 +68,7 @@ run
 
 * Pair the stored frame, just after reset, with the next frame's
 * difference at the decision time.
-let nstep = 5
+let nstep = 3
 let dbuf = vector(nstep)
 let dout = vector(nstep)
 let settle = vector(nstep)
@@ -105,18 +106,18 @@ end
 
 * OUT with the reset closed, in the last frame of the sweep
 let vstar = 0
-let treset = 2e-6 + 6 * tframe + 31.5e-6
+let treset = 2e-6 + 4 * tframe + 31.5e-6
 meas tran vstar find v(out) at=$&treset
 
 * BUF at the ends of its range, and x over every phase from frame 1 on
 let buf_low = 0
 let buf_high = 0
-let tlow = 2e-6 + 7 * tframe + 20.6e-6
-let thigh = 2e-6 + 8 * tframe + 20.6e-6
+let tlow = 2e-6 + 5 * tframe + 20.6e-6
+let thigh = 2e-6 + 6 * tframe + 20.6e-6
 meas tran buf_low find v(buf) at=$&tlow
 meas tran buf_high find v(buf) at=$&thigh
 let tfirst = 2e-6 + tframe
-let tend = 2e-6 + 10 * tframe
+let tend = 2e-6 + 8 * tframe
 let x_min = -100
 let x_max = -100
 meas tran x_min min v(xcore.xsub.x) from=$&tfirst to=$&tend
