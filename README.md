@@ -28,43 +28,45 @@ The IP is hand-written SPICE in `cells/`, one block a file, simulated with the k
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` (`make test`, which runs `signoff run signoff/core.toml` and `signoff run signoff/fujev.toml`) in a clean clone of commit f713649 with an empty HOME. "Extracted core" means the subtraction amplifier and comparator extracted from their layout (capacitance only) with the other blocks as schematics with estimated wire loads. Every pixel-level bench carries the column's other 119 pixels on the shared lines and the column's VSAT reference. The corners are tt (1.8 V and 3.3 V, 27 C), ss_cold (1.62 V and 2.97 V, 0 C) and ff_hot (1.98 V and 3.63 V, 70 C).
+Every figure below comes from one run of `.ci/run` (`make test`, which runs `signoff run signoff/core.toml` and `signoff run signoff/fujev.toml`) in a clean clone of commit e9a00e1 with an empty HOME. "Extracted core" means the subtraction amplifier and comparator extracted from their layout (capacitance only) with the other blocks as schematics with estimated wire loads. Every pixel-level bench carries the column's other 119 pixels on the shared lines and the column's VSAT reference. The corners are tt (1.8 V and 3.3 V, 27 C), ss_cold (1.62 V and 2.97 V, 0 C) and ff_hot (1.98 V and 3.63 V, 70 C).
 
 | Row | Limit | tt | Worst corner | Source | Status |
 |---|---|---|---|---|---|
 | Frame-difference gain | 0.9 to 1.1 V/V | 0.988 | 0.987 (ff_hot) | extracted core | met, in both configurations |
-| Offset sigma, 30 mismatch samples | at most 5 mV | 0.29 | tt only | extracted core | met (mean -0.62 mV) |
-| S2/S1 full-scale charge | at least 10 | 35.0 | 31.6 (ss_cold) | extracted core | met, in real 1 ms frames |
-| Drift of the stored frame in 1 ms | at most 4 mV | 0.042 | 0.241 (ff_hot) | extracted core | met, and OUT - REF at the strobe drifts at most 0.067 mV |
+| Frame-difference gain, short check | 0.9 to 1.1 V/V | 0.988 | 0.987 (ff_hot) | extracted core | met |
+| Offset sigma, 30 mismatch samples | at most 5 mV | 0.29 | tt only | extracted core | met (mean -0.61 mV) |
+| S2/S1 full-scale charge | at least 10 | 34.9 | 31.6 (ss_cold) | extracted core | met, in real 1 ms frames |
+| Drift of the stored frame in 1 ms | at most 4 mV | 0.043 | 0.241 (ff_hot) | extracted core | met |
 | Frame-difference noise | at most 1.5 mVrms | 1.23 | tt only | extracted core for the sampled terms, schematic copies for .noise | met |
 | Power at 1000 frames a second | at most 1 uW | 0.195 | tt only | extracted core | met, with one 120th of the column's bias and VSAT reference |
 | Test mode, wrong events | 0 | 0 | 0 at every corner | extracted core | met |
-| Scene, wrong events | 0 | 4 | tt only | extracted core | not met: the last four frames dither S1 between 3.4 and 3.6 fC while the pixel reads S2, and the gain fell back to S1, so each gave an event |
+| Scene, wrong events | 0 | 0 | tt only | extracted core | met, with S1 dithered inside the gain hysteresis while the pixel reads S2 |
 | Frames, wrong events | 0 | 0 | 0 at every corner | extracted core | met, in 16 real 1 ms frames with a saturated pair and sub-threshold steps after each gain change |
 | UP threshold at BUF | 9 to 15 mV | 11.74 | 11.34 (ss_cold) | extracted core | met, each bracket within 0.5 mV |
 | DN threshold at BUF | 9 to 15 mV | 10.96 | 10.29 (ss_cold) | extracted core | met, each bracket within 0.5 mV |
+| Gain hysteresis at BUF | at least 10 mV | 20.6 | 18.0 (ff_hot) | extracted core, from the model bench's search | met (32.3 at ss_cold) |
 | S1 over S2 conversion gain | at least 7.5 | 8.80 | 8.47 (ss_cold) | schematic | met |
 | Subtractor phase margin | at least 60 deg | 95.0 | 93.2 (ss_cold) | extracted core | met |
 | Comparator phase margin | at least 60 deg | 90.4 | 89.7 (ff_hot) | extracted core | met |
 | VSAT buffer phase margin | at least 60 deg | 92.2 | 92.1 (ff_hot) | schematic | met |
-| S1 settled before SMP1 opens | at most 0.5 mV | 0.001 | 0.004 (ff_hot) | extracted core | met |
+| S1 settled before SMP1 opens | at most 0.5 mV | 0.001 | 0.003 (ff_hot) | extracted core | met |
 | BUF settled before STB_UP | at most 0.5 mV | 0.008 | 0.009 (ss_cold, ff_hot) | extracted core | met |
 | VBP at STB_UP against the store | at most 0.25 mV | 0.105 | 0.111 (ss_cold) | extracted core | met |
 | Core DRC, LVS, gain alone | zero errors, a match, 0.9 to 1.1 | PASS | 0.987 (ff_hot) | extracted core | met (signoff/core.toml) |
-| Model against transistors | at most 3 mV | 4.83 | 182 (ff_hot) | model, against the pixel with the extracted core | not met: the transistors' gain choice differs from the model's near the switch (see below) |
+| Model against transistors | at most 3 mV | 0.51 | 1.68 (ss_cold) | model, against the pixel with the extracted core | met |
 | Sequencer bench failures | 0 | 0 | tt only | RTL with the model in Icarus | met |
 | Unknown outputs after reset | 0 | 0 | tt only | RTL in Icarus | met |
 | Setup slack, slow and fast corners, 5% derate | at least 0 ns | 57.45 | worst of both | routed sequencer | met |
 | Hold slack, slow and fast corners, 5% derate | at least 0 ns | 0.116 | worst of both | routed sequencer | met |
 | Routing violations | 0 | 0 | once | routed sequencer | met |
-| Dynamic range (stretch) | at least 80 dB | 80.02 | tt only | model | met |
+| Dynamic range (stretch) | at least 80 dB | 80.04 | tt only | model | met |
 | False events in 300 draws (stretch) | at most 1% | 0 | tt only | model | met |
 
-The threshold, conversion, VSAT buffer and three settling rows are the project's own. In that run signoff/core.toml ended SIGNOFF PASS, with its planted layout fault caught, and signoff/fujev.toml failed its spec check on two locked rows, scene and model_agreement, so this design is not signed off. The three planted faults of signoff/fujev.toml were each caught.
+The short gain check, threshold, hysteresis, conversion, VSAT buffer and three settling rows are the project's own. In that run signoff/core.toml and signoff/fujev.toml both ended SIGNOFF PASS, and each planted fault was caught (the core's layout fault, and the feedback capacitor, overflow capacitor and sequencer faults of signoff/fujev.toml).
 
-The scene's miss is in its last four frames. They dither S1 between 3.4 and 3.6 fC of light while the pixel reads S2, and the gain fell back to S1 where the hysteresis should have held S2. With VSAT from the column's dark reference, REF is loaded 0.1 to 0.3 V above V*, where the gain decision sits 10 to 60 mV from the loaded REF (doc/failures/comparator-gain-decision-offset.md), so the scene's levels, set from the middle of that span, lie below the hold point. The model's miss has the same root. At ff_hot the transistors kept S1 in the frame that was to change to S2 at 1.1 of S1's window, and the model, which switches at VSAT, did not, so the next frame differs by 182 mV. At tt and ss_cold the S2 frames differ by about 5 mV. The gain decision's offset above V* must be removed, or modelled and allowed for in the levels, before the pixel signs off again.
+The gain decision starts from REF loaded from VSAT, where the OTA's balance is not the one stored at V*, and the OTA's output-to-REF capacitor divides any later move of REF, the hysteresis step among them, by one plus its loop gain. The model bench therefore searches both flips on the core at each corner: strobe A flips 10.8, 2.9 and 16.8 mV below VSAT at BUF at tt, ss_cold and ff_hot, and the hysteresis is 20.6, 32.3 and 18.0 mV with the hysteresis step at 80 mV on VTH (doc/failures/comparator-gain-hysteresis-loop.md). The model decides the gain with these flips.
 
-make crossings and make mc were not run again on this design, so doc/crossings.md and doc/mismatch.md still record the earlier design (fixed VSAT, the former comparator and front end), and both are listed in `signoff/pending`. The two new crossings (fs at 70 C with high supplies and sf at 0 C with low supplies) were run on fullscale alone before the comparator's change, with S1's window 2.08 and 4.60 fC and S2/S1 42.9 and 30.7.
+make crossings (run on 97cd397, doc/crossings.md) gives S2/S1 30.2 to 41.6 and S1's window 2.11 to 4.99 fC at the seven crossings, with each run's own checks held, but the DN threshold at ss, 70 C and low supplies is 8.23 mV, under the 9 mV of its row (listed in signoff/pending). make mc (run on d38833a, doc/mismatch.md) gives no wrong event in test mode or frames over ten mismatch seeds at tt, with UP 11.31 to 11.68 mV and DN 10.16 to 11.44 mV.
 
 Every figure not met and every part not built yet is listed in `signoff/pending`, which the test command prints. doc/datasheet.md has the operating levels, the frame timing, the tester procedure and the per-corner figures, and doc/design_review.rst the findings of the plan's review with the bench that covers each.
 
@@ -76,13 +78,13 @@ make test         # the script tests, then signoff run on every configuration in
 make layout       # draw the core in Magic into build/layout/fujev_core.gds
 make column-load  # write the column's other pixels as one load copy, build/column_load.spice
 make crossings    # each block's shortest bench at the crossings of the ranges, into doc/crossings.md
-make mc           # test mode and the frame sequence over ten mismatch seeds, into doc/mismatch.md
+make mc           # test mode, the threshold search and the frame sequence over ten mismatch seeds, into doc/mismatch.md
 make plots        # the datasheet plots
 ```
 
 The command benches run outside ngspice decks: `tclsh scripts/model.tcl` (the model bench, under signoff, which sets its corner), `tclsh scripts/sequencer.tcl` (the sequencer's bench and reset test in Icarus) and `tclsh scripts/flow.tcl` (the stock OpenROAD flow on the sequencer, then its timing at the slow and fast corners).
 
-`make test` is what CI runs (`.ci/run`). In the run of f713649 above, on 8 cores in a clean clone with an empty HOME, it took 60 minutes of wall time and 334 CPU-minutes in all (user and system time of every process, from /usr/bin/time), with other runs sharing the cores for its first 40 minutes. That is over the 150 CPU-minutes that CI must stay under, because a machine may have only 2 cores and CI has 120 minutes. The column's VSAT reference adds about a third to every pixel-level bench, and the model bench (about 60 CPU-minutes over its three corners), frames, fullscale and fd_gain in its three configurations lead the cost.
+`make test` is what CI runs (`.ci/run`). In the run of e9a00e1 above, on 8 cores in a clean clone with an empty HOME and nothing else running, it took 22 minutes of wall time and 147 CPU-minutes in all (user and system time of every process, from /usr/bin/time -v). By each run's own wall time in that run (one thread a run, with up to ten runs sharing the 8 cores), frames (about 11 minutes a corner), the model bench (about 10 a corner), fullscale (about 6 a corner), settling, the scene and the 30 offset samples (about 10 each in all) lead the cost; each bench's budget is beside it in signoff/fujev.toml. That leaves about 3 CPU-minutes under the 150 that CI must stay under, because a machine may have only 2 cores and CI has 120 minutes; on 2 cores it would need at least 74 minutes of wall time (CI was not run on 2 cores). The run before it, of 753cbfc, took 153 CPU-minutes; the feedback capacitor's planted fault was then aimed at a short bench of its own and fd_gain shortened by two frames.
 
 ## Tools
 

@@ -182,7 +182,7 @@ The model bench (scripts/model.tcl, run by signoff at every corner) first runs t
 
 ## Noise in static scenes
 
-Photon and dark shot noise set the edge of the event threshold in a static scene. The model bench draws both, with the circuit's own noise, over 2000 static 1 ms frames at each of five light levels (darkness, 0.5 and 0.9 of S1's window, 1.1 of the window and half of S2's full scale). It prints the threshold's margin in sigma of the frame difference and the false-event rate per pixel and frame, ON and OFF together. In the run of f713649 named in the README, the smallest margin at 27 C (tt) is 3.93 sigma at the top of S1, 4.3e-5 false events per pixel and frame, and darkness keeps 7.87 sigma. At 70 C (ff_hot) the smallest margin is 2.64 sigma, again at the top of S1, 4.2e-3 per pixel and frame, and darkness falls to 3.28 sigma, because about 2.9 pA of dark current adds about 2.5 mV rms to the difference of two 1 ms frames. S2 keeps at least 7.3 sigma at both temperatures. These figures come from the model, whose agreement with the transistors missed its row in that run at ff_hot, so treat the 70 C figures as estimates.
+Photon and dark shot noise set the edge of the event threshold in a static scene. The model bench draws both, with the circuit's own noise, over 2000 static 1 ms frames at each of five light levels (darkness, 0.5 and 0.9 of S1's window, 1.1 of the window and half of S2's full scale). It prints the threshold's margin in sigma of the frame difference and the false-event rate per pixel and frame, ON and OFF together. In the run of e9a00e1 named in the README, the smallest margin at 27 C (tt) is 3.86 sigma at the top of S1, 5.8e-5 false events per pixel and frame, and darkness keeps 7.85 sigma. At 70 C (ff_hot) the smallest margin is 2.60 sigma, again at the top of S1, 4.8e-3 per pixel and frame, and darkness falls to 3.27 sigma, because about 2.9 pA of dark current adds about 2.5 mV rms to the difference of two 1 ms frames. S2 keeps at least 7.2 sigma at both temperatures. The model agrees with the transistors within 1.6 mV at ff_hot in that run.
 
 Where the margin is small you can shorten the exposure at 70 C by resetting the photodiode later in the frame, because the dark charge and its variance scale with the exposure (the sequencer has no later photodiode reset yet). You can also count the events of each frame and wake the processor only above a count that isolated false events do not reach, for example about 20 a frame over a 160 x 120 array in darkness at 70 C.
 
@@ -196,42 +196,49 @@ Where the margin is small you can shorten the exposure at 70 C by resetting the 
 
 ![The drawn core](plots/fujev_core.png)
 
-The table below is from one run of `.ci/run` in a clean clone of commit aa56d85, before the column's VSAT reference, the comparator's second-stage change and the front end's own complements. The README's results table has this design's figures, from the run of f713649, in which the scene and the model's agreement missed. The rest of this section describes the run of aa56d85. The core is extracted from its layout (capacitance only, 3795 um2, 276 fF of wiring, zero DRC errors and an LVS match) and the other blocks are schematics with estimated wire loads. Every pixel-level bench carries the column's other 119 pixels. The corners are tt (1.8 V and 3.3 V, 27 C), ss_cold (1.62 V and 2.97 V, 0 C) and ff_hot (1.98 V and 3.63 V, 70 C). The plots are drawn by scripts/plots.tcl from the same run's tt logs (`make plots` runs those benches again at tt and draws them).
+The table below is from the run of `.ci/run` in a clean clone of commit e9a00e1 that the README's results table comes from. The core is extracted from its layout (capacitance only, zero DRC errors and an LVS match) and the other blocks are schematics with estimated wire loads. Every pixel-level bench carries the column's other 119 pixels and the column's VSAT reference. The corners are tt (1.8 V and 3.3 V, 27 C), ss_cold (1.62 V and 2.97 V, 0 C) and ff_hot (1.98 V and 3.63 V, 70 C). The plots were drawn by scripts/plots.tcl from tt logs of an earlier design (before the column's VSAT reference) and have not been drawn again.
 
 | Figure | Source | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | Frame-difference gain (V/V), in both configurations | pixel, extracted core | 0.988 | 0.988 | 0.987 |
 | Amplifier reset level V* (V) | extracted core | 1.89 | 2.06 | 1.70 |
 | Subtractor loop gain in amplify (dB) | extracted core | 45.3 | 44.0 | 45.4 |
-| S2/S1 full-scale charge | pixel, extracted core | 17.2 | 16.5 | 39.5 |
-| S1 full scale (fC) | pixel, extracted core | 7.07 | 9.13 | 2.31 |
-| S1 window of light above darkness (fC) | pixel, extracted core | 6.74 | 8.79 | 1.99 |
-| S2 full scale (fC) | pixel, extracted core | 122 | 150 | 91 |
-| S2 linearity through the S1 window (%) | pixel, extracted core | 0.67 | 0.30 | 0.34 |
-| FD capacitance (fF) | pixel, extracted core | 12.8 | 15.4 | 10.2 |
-| BUF in darkness, S1 (V) | pixel, extracted core | 2.41 | 2.44 | 2.12 |
-| Drift of the stored frame in 1 ms (mV) | extracted core | 0.127 | 0.099 | 0.311 |
-| Drift of OUT - REF at the strobe in 1 ms (mV) | extracted core | 0.06 | 0.18 | 0.36 |
-| Leakage into X (fA) | extracted core | 11.4 | 8.9 | 28.0 |
-| Test-mode BUF steps (mV) | pixel, extracted core | +24.6, -24.5, 0.13 | +26.0, -25.8, 0.07 | +22.6, -22.5, -0.01 |
-| Subtractor phase margin (deg) | extracted core | 95.2 | 93.3 | 95.0 |
-| Comparator phase margin (deg) | extracted core | 86.8 | 87.5 | 86.3 |
+| Comparator OTA loop gain in auto-zero (dB) | extracted core | 42.0 | 40.4 | 42.2 |
+| VSAT from the column's reference in darkness (V) | pixel, extracted core | 2.18 | 2.19 | 1.93 |
+| Gain decision, strobe A's flip below VSAT at BUF (mV) | extracted core, model bench's search | 10.8 | 2.9 | 16.8 |
+| Gain hysteresis at BUF (mV) | extracted core, model bench's search | 20.6 | 32.3 | 18.0 |
+| S2/S1 full-scale charge | pixel, extracted core | 34.9 | 31.6 | 36.6 |
+| S1 full scale to VSAT (fC) | pixel, extracted core | 3.53 | 4.75 | 2.51 |
+| S1 window of light above darkness (fC) | pixel, extracted core | 3.42 | 4.87 | 2.31 |
+| S2 full scale (fC) | pixel, extracted core | 123 | 150 | 92 |
+| S2 linearity through the S1 window (%) | pixel, extracted core | 0.50 | 0.17 | 0.20 |
+| FD capacitance (fF) | pixel, extracted core | 12.8 | 15.5 | 10.4 |
+| BUF in darkness, S1 (V) | pixel, extracted core | 2.42 | 2.45 | 2.13 |
+| UP threshold at BUF (mV) | pixel, extracted core | 11.74 | 11.34 | 11.49 |
+| DN threshold at BUF (mV) | pixel, extracted core | 10.96 | 10.29 | 11.28 |
+| Drift of the stored frame in 1 ms (mV) | extracted core | 0.043 | 0.033 | 0.241 |
+| Drift of OUT - REF at the strobe in 1 ms (mV) | extracted core | 0.062 | 0.050 | 0.068 |
+| Leakage into X (fA) | extracted core | 3.9 | 3.0 | 21.7 |
+| Test-mode BUF steps (mV) | pixel, extracted core | +24.6, -24.5, 0.06 | +26.0, -25.8, 0.03 | +22.6, -22.5, 0.02 |
+| Subtractor phase margin (deg) | extracted core | 95.0 | 93.2 | 94.8 |
+| Comparator phase margin (deg) | extracted core | 90.4 | 92.9 | 89.7 |
+| VSAT buffer phase margin (deg) | schematic | 92.2 | 92.9 | 92.1 |
 | Test mode and frames, wrong events | pixel, extracted core | 0 | 0 | 0 |
-| Model against transistors, worst OUT - REF difference (mV) | model and pixel | 0.384 | 0.572 | 0.687 |
-| S1 conversion gain at BUF (mV/fC) | model's block runs | 66.7 | 54.6 | 79.3 |
-| S2 conversion gain at BUF (mV/fC) | model's block runs | 7.54 | 6.49 | 8.52 |
-| CS (fF) | model's block runs | 100.0 | 114.4 | 86.8 |
-| Dark current (fA) | model's block runs | 14.4 | 5.9 | 2895 |
-| Dynamic range (dB) | model | 79.9 | 80.6 | 76.5 |
-| Single-frame floor in darkness (electrons at S1) | model | 75.5 | 78.0 | 80.5 |
+| Model against transistors, worst OUT - REF difference (mV) | model and pixel | 0.51 | 1.68 | 1.58 |
+| S1 conversion gain at BUF (mV/fC) | model's block runs | 67.2 | 55.1 | 80.1 |
+| S2 conversion gain at BUF (mV/fC) | model's block runs | 7.52 | 6.48 | 8.50 |
+| CS (fF) | model's block runs | 101.3 | 115.9 | 88.2 |
+| Dark current (fA) | model's block runs | 14.8 | 6.6 | 2895 |
+| Dynamic range (dB) | model | 80.0 | 80.9 | 71.2 |
+| Single-frame floor in darkness (electrons at S1) | model | 73.9 | 76.0 | 149.1 |
 
-At tt only: offset sigma 0.56 mV (mean 0.13 mV) over 30 mismatch samples on the extracted core, noise 1.26 mVrms, power 0.176 uW and no wrong event in the 19-frame scene. On the model at tt, no false event in 300 draws of offset and noise at the 12 mV threshold, with the offset's sigma taken as 0.46 mV from the model bench's ten mismatch seeds. The dynamic range and false events are judged at tt, and the model's S2 full scale (119 fC at tt) is read at the point where S2 leaves its line, a little below the full-scale bench's 122 fC.
+At tt only: offset sigma 0.29 mV (mean -0.61 mV) over 30 mismatch samples on the extracted core, noise 1.23 mVrms, power 0.195 uW and no wrong event in the 19-frame scene. On the model at tt, no false event in 300 draws of offset and noise at the 12 mV threshold, with the offset's sigma taken as 0.24 mV from the model bench's ten mismatch seeds. The dynamic range and false events are judged at tt, and the model's S2 full scale (119 fC at tt) is read at the point where S2 leaves its line, a little below the full-scale bench's 123 fC.
 
-The short frame sequence (frames) runs real 1 ms frames at every corner: two static frames across a 7 mV step of VDDH and back, an ON and an OFF of 2 and 0.9 fC in S1, a change to S2 and back, a static pair at about 260 fC (twice S2's full scale) and a drop to 60 fC after it. Every decided frame is right at every corner, and in the second frame of the saturated pair the decided and stored BUF agree within 0.07 mV.
+The short frame sequence (frames) runs real 1 ms frames at every corner: two static frames across a 7 mV step of VDDH and back, an ON and an OFF of 2 and 0.9 fC in S1, a change to S2 with a step below the threshold right after it, a change back to S1 with one, a change to S2 again with one of the other sign, a static pair at about 260 fC (twice S2's full scale) and a drop to 60 fC after it. Every decided frame is right at every corner.
 
-The noise is an estimate, because ngspice has no periodic noise analysis. Its terms at OUT, for a difference of two frames, are FD reset 0.69 mV, photodiode transfer 0.66 mV, memory sampling 0.28 mV, source followers 0.58 mV (SF1 0.45, SF2 0.37), amplifier reset 0.30 mV and amplifier in the decision 0.39 mV. The sampled terms use gains measured on the pixel with the extracted core, and the .noise copies of the amplifier are schematics, because the extraction renames the devices whose noise is summed.
+The noise is an estimate, because ngspice has no periodic noise analysis. Its terms at OUT, for a difference of two frames, are FD reset 0.68 mV, photodiode transfer 0.64 mV, memory sampling 0.28 mV, source followers 0.57 mV (SF1 0.44, SF2 0.37), amplifier reset 0.30 mV and amplifier in the decision 0.39 mV. The sampled terms use gains measured on the pixel with the extracted core, and the .noise copies of the amplifier are schematics, because the extraction renames the devices whose noise is summed.
 
-The power at tt is 0.099 uW of the pixel's own (0.099 uW from VDDH, 0.6 nW from VDD) and 0.077 uW of its share of the column: 9.2 uW of column bias and 0.03 uW of line charge, over 120 rows.
+The power at tt is 0.100 uW of the pixel's own (0.100 uW from VDDH, 0.8 nW from VDD) and 0.094 uW of its share of the column: 9.18 uW of column bias, 2.12 uW of the VSAT reference and 0.03 uW of line charge, over 120 rows.
 
 The sequencer's bench ran 36 frames of the model under the RTL with no failure and no protocol error: darkness, an ON and an OFF in S1, a change to S2 with both polarities there and back, the tester's five test-mode frames, and a reset in the middle of the integration and another between the two gain strobes, each followed by two discarded frames. The reset test found no unknown output at any clock edge from the first reset edge over six frames. The routed sequencer has 293 cells (50 flip-flops) besides fill and taps on a die of 99.5 x 99.5 um, with no routing or antenna violation and no unrouted net.
 
@@ -246,8 +253,8 @@ At the crossings of the ranges and over mismatch, see doc/crossings.md and doc/m
 
 S1's window is 2.1 to 5.0 fC of light above darkness over the corners and crossings (make crossings on 97cd397, doc/crossings.md: 2.11 fC at fs_hot_high, 4.99 fC at sf_cold_low), because VSAT follows S1's dark level but the reference's fixed charge follows the MIM capacitor's corner while S1's bend follows the photodiode's full well. At ff with high resistors and capacitors the gain switches at 5 fC, the last point at which S1 still holds its slope, and at fs, 70 C and high supplies the window is 2.1 fC, so both ends have little margin. In the same record the DN threshold is 8.2 mV at ss, 70 C and low supplies, under the 9 mV that the threshold rows hold at the locked corners (listed in signoff/pending); UP stays within 10.5 to 12.5 mV at every crossing. The frame benches cap the time step, because a latch flipped under a 0.2 us step at ss_cold (see the design notes). The core is drawn at 3800 um2 in two rows of transistors beside its capacitors, which sets the 75 um pitch; placing the MIM capacitors over the transistors would shrink it.
 
-The dynamic range on the model is 79.9 dB at tt, short of the specification's 80 dB stretch row, because S2's full scale (119 fC) is a little below the plan's and the single-frame floor in darkness is 75.5 electrons, led by FD reset and the photodiode's transfer. It is listed in signoff/pending. The model bench's offset sigma comes from ten mismatch seeds, against thirty in the offset row. The model takes OUT - REF with the comparator's kick on REF as the transistors show it, but its decision compares OUT with REF without the kick, and no bench has compared the model's decisions with the transistors' at the very edge of the threshold.
+The dynamic range on the model is 80.0 dB at tt, just over the specification's 80 dB stretch row, because S2's full scale (119 fC) is a little below the plan's and the single-frame floor in darkness is 73.9 electrons, led by FD reset and the photodiode's transfer; at 70 C the dark current's shot noise takes it to 71.2 dB. The model bench's offset sigma comes from ten mismatch seeds, against thirty in the offset row. The model takes OUT - REF with the comparator's kick on REF as the transistors show it, but its decision compares OUT with REF without the kick, and no bench has compared the model's decisions with the transistors' at the very edge of the threshold.
 
 The sequencer's flow times both corners with the flow's one nominal RC extraction, not with maximum RC at the slow corner and minimum RC at the fast one. The setup slack leaves 57 ns to spare, so only the fast corner's hold slack (0.11 ns) could move noticeably. The level shifters and multiplexers between the sequencer and the pixel are outside this IP and were not simulated.
 
-REF is loaded from VSAT 0.1 to 0.3 V above V*, where the OTA's balance differs from the one stored at V*, so strobe A flips 10.8, 2.9 and 16.8 mV below VSAT at BUF at tt, ss_cold and ff_hot, and the hysteresis between strobes A and B is 20.6, 32.3 and 18.0 mV (the model bench's search on the extracted core, signoff sim of d38833a). The hysteresis moves with the corner because the OTA's output-to-REF capacitor divides VTH's step by one plus the OTA's loop gain once the load opens, and the OTA's output meets its rail during the step (doc/failures/comparator-gain-hysteresis-loop.md). Both flips move the switch by a fraction of 1 fC of light and were allowed for in the STEP level; the model decides the gain with the measured flips. STEP is a new column line that the sequencer drives (output step) and the benches drive from the testbed, with its timing written beside the RTL's by hand, as every other line of the benches' drive is.
+REF is loaded from VSAT 0.1 to 0.3 V above V*, where the OTA's balance differs from the one stored at V*, so strobe A flips 10.8, 2.9 and 16.8 mV below VSAT at BUF at tt, ss_cold and ff_hot, and the hysteresis between strobes A and B is 20.6, 32.3 and 18.0 mV (the model bench's search on the extracted core, in the run of e9a00e1). The hysteresis moves with the corner because the OTA's output-to-REF capacitor divides VTH's step by one plus the OTA's loop gain once the load opens, and the OTA's output meets its rail during the step (doc/failures/comparator-gain-hysteresis-loop.md). Both flips move the switch by a fraction of 1 fC of light and were allowed for in the STEP level; the model decides the gain with the measured flips. STEP is a new column line that the sequencer drives (output step) and the benches drive from the testbed, with its timing written beside the RTL's by hand, as every other line of the benches' drive is.
