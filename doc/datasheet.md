@@ -196,7 +196,7 @@ Where the margin is small you can shorten the exposure at 70 C by resetting the 
 
 ![The drawn core](plots/fujev_core.png)
 
-The table below is from the run of `.ci/run` in a clean clone of commit e9a00e1 that the README's results table comes from. The core is extracted from its layout (capacitance only, zero DRC errors and an LVS match) and the other blocks are schematics with estimated wire loads. Every pixel-level bench carries the column's other 119 pixels and the column's VSAT reference. The corners are tt (1.8 V and 3.3 V, 27 C), ss_cold (1.62 V and 2.97 V, 0 C) and ff_hot (1.98 V and 3.63 V, 70 C). The plots were drawn by scripts/plots.tcl from tt logs of an earlier design (before the column's VSAT reference) and have not been drawn again.
+The table below is from the run of `.ci/run` in a clean clone of commit e9a00e1 that the README's results table comes from. The core is extracted from its layout (capacitance only, zero DRC errors and an LVS match) and the other blocks are schematics with estimated wire loads. Every pixel-level bench carries the column's other 119 pixels and the column's VSAT reference. The corners are tt (1.8 V and 3.3 V, 27 C), ss_cold (1.62 V and 2.97 V, 0 C) and ff_hot (1.98 V and 3.63 V, 70 C). The full-scale, scene, noise and model plots were drawn by scripts/plots.tcl from the same run's tt logs (`make plots` runs those benches again at tt and draws them); the plot of the drawn core is from the same layout script.
 
 | Figure | Source | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
