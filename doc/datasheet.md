@@ -131,7 +131,7 @@ The sequencer decodes each reported frame by the table under Operation. When GAI
 
 ## The column
 
-The pixel is built for a column of 120 rows (a 160 x 120 array) at a 75 um pitch, 9 mm of column. The pitch comes from the drawn core, 72.9 x 52.1 um, with the front end, the memory and the latches beside it, about 5000 um2 a pixel. Every pixel runs the frame at the same time, so all 120 pixels of a column wake together on the shared lines.
+The pixel is built for a column of 120 rows (a 160 x 120 array). The benches' column wires were estimated at a 75 um pitch, 9 mm of column, from the drawn core as it was then, 72.9 x 52.1 um, with the front end, the memory and the latches beside it. The comparator's coupling capacitors (R27) widened the drawn core to 88.0 x 52.1 um (4585 um2), so the pitch is now about 90 um and the column about 10.8 mm, about 20% more wire than the benches carry; the column's lines are benched again with the row select (listed in signoff/pending). Every pixel runs the frame at the same time, so all 120 pixels of a column wake together on the shared lines.
 
 The column bias (fujev_bias) runs all the time. VBN and VBP come from masters at 1.2 uA and VCASN from a 0.3 uA leg, and every pixel keeps the gates of its current sources on these lines and gates its own currents. When the whole column wakes, VBN moves by up to 122 mV, VBP by up to 51 mV and VCASN by up to 45 mV, and each is back before it matters: the sampled S1 moves by at most 0.004 mV in the last 0.5 us before SMP1 opens, BUF by at most 0.018 mV in the last 0.5 us before STB_UP, and VBP differs by at most 0.11 mV between STB_UP and the store (settling bench at every corner, in the run named under Measured figures). The levels above come from the same run's fullscale bench. V* follows VBP about one for one, which is why VBP is held that closely.
 
@@ -251,7 +251,7 @@ At the crossings of the ranges and over mismatch, see doc/crossings.md and doc/m
 
 ## Limitations
 
-S1's window is 2.1 to 5.0 fC of light above darkness over the corners and crossings (make crossings on 97cd397, doc/crossings.md: 2.11 fC at fs_hot_high, 4.99 fC at sf_cold_low), because VSAT follows S1's dark level but the reference's fixed charge follows the MIM capacitor's corner while S1's bend follows the photodiode's full well. At ff with high resistors and capacitors the gain switches at 5 fC, the last point at which S1 still holds its slope, and at fs, 70 C and high supplies the window is 2.1 fC, so both ends have little margin. In the same record the DN threshold is 8.2 mV at ss, 70 C and low supplies, under the 9 mV that the threshold rows hold at the locked corners (listed in signoff/pending); UP stays within 10.5 to 12.5 mV at every crossing. The frame benches cap the time step, because a latch flipped under a 0.2 us step at ss_cold (see the design notes). The core is drawn at 3800 um2 in two rows of transistors beside its capacitors, which sets the 75 um pitch; placing the MIM capacitors over the transistors would shrink it.
+S1's window is 2.1 to 5.0 fC of light above darkness over the corners and crossings (make crossings on 97cd397, doc/crossings.md: 2.11 fC at fs_hot_high, 4.99 fC at sf_cold_low), because VSAT follows S1's dark level but the reference's fixed charge follows the MIM capacitor's corner while S1's bend follows the photodiode's full well. At ff with high resistors and capacitors the gain switches at 5 fC, the last point at which S1 still holds its slope, and at fs, 70 C and high supplies the window is 2.1 fC, so both ends have little margin. In the same record the DN threshold is 8.2 mV at ss, 70 C and low supplies, under the 9 mV that the threshold rows hold at the locked corners (listed in signoff/pending); UP stays within 10.5 to 12.5 mV at every crossing. The frame benches cap the time step, because a latch flipped under a 0.2 us step at ss_cold (see the design notes). The core is drawn at 4585 um2 in two rows of transistors beside its capacitors, which sets a pitch of about 90 um; placing the MIM capacitors over the transistors would shrink it.
 
 The dynamic range on the model is 80.0 dB at tt, just over the specification's 80 dB stretch row, because S2's full scale (119 fC) is a little below the plan's and the single-frame floor in darkness is 73.9 electrons, led by FD reset and the photodiode's transfer; at 70 C the dark current's shot noise takes it to 71.2 dB. The model bench's offset sigma comes from ten mismatch seeds, against thirty in the offset row. The model takes OUT - REF with the comparator's kick on REF as the transistors show it, but its decision compares OUT with REF without the kick, and no bench has compared the model's decisions with the transistors' at the very edge of the threshold.
 
