@@ -118,8 +118,11 @@ module fujev_sequencer (
             cpy         <= during(14'd150, 14'd152);
             vth_up      <= during(14'd200, 14'd212);
             stb_up      <= during(14'd208, 14'd210);
-            vth_down    <= during(14'd215, 14'd227);
-            stb_dn      <= during(14'd223, 14'd225);
+            // DN is strobed 1.3 us into its step: the OTA comes back from the
+            // UP step first, and at ss, 70 C and low supplies 0.8 us left
+            // the DN threshold 2 to 3 mV low
+            vth_down    <= during(14'd215, 14'd232);
+            stb_dn      <= during(14'd228, 14'd230);
 
             // gain decision
             clr         <= during(14'd235, 14'd286);

@@ -35,8 +35,8 @@ RS2 s2 SMP2 1k
 
 * threshold line: event steps, then gain hysteresis
 VVT vt 0 PWL(0 {vth_rest} 20u {vth_rest} 20.02u {vth_rest+dvth} 21.22u {vth_rest+dvth}
-+ 21.24u {vth_rest} 21.5u {vth_rest} 21.52u {vth_rest-dvth} 22.72u {vth_rest-dvth}
-+ 22.74u {vth_rest} 26.5u {vth_rest} 26.52u {vth_rest+dhys} 28.22u {vth_rest+dhys}
++ 21.24u {vth_rest} 21.5u {vth_rest} 21.52u {vth_rest-dvth} 23.22u {vth_rest-dvth}
++ 23.24u {vth_rest} 26.5u {vth_rest} 26.52u {vth_rest+dhys} 28.22u {vth_rest+dhys}
 + 28.24u {vth_rest} {tframe} {vth_rest}) r=0 td={t0}
 RVT vt VTH 1k
 
@@ -57,7 +57,7 @@ RAZI azi AZI_N 1k
 * latch strobes on the logic supply
 VSU su 0 PULSE(0 {vdd} {t0+20.8u} 20n 20n 0.2u {tframe})
 RSU su STB_UP 1k
-VSD sd 0 PULSE(0 {vdd} {t0+22.3u} 20n 20n 0.2u {tframe})
+VSD sd 0 PULSE(0 {vdd} {t0+22.8u} 20n 20n 0.2u {tframe})
 RSD sd STB_DN 1k
 VCP cp 0 PULSE(0 {vdd} {t0+15u} 20n 20n 0.2u {tframe})
 RCP cp CPY 1k

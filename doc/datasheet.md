@@ -91,7 +91,7 @@ Times are from the start of the frame, at 1000 frames a second. Lines not listed
 | 15 to 35 | ENRD on |
 | 15 to 15.2 | CPY |
 | 20 to 21.2 | VTH up by the event step, STB_UP at 20.8 |
-| 21.5 to 22.7 | VTH down by the event step, STB_DN at 22.3 |
+| 21.5 to 23.2 | VTH down by the event step, STB_DN at 22.8 |
 | 23.5 to 28.6 | CLR |
 | 24 to 28.5 | SAT, with LOAD_N low from 24.2 to 25 |
 | 26 | STB_SATA |
