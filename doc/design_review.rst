@@ -216,7 +216,7 @@ The signed-off pixel (core drawn and extracted, model, sequencer and flow, three
      - make crossings printed no S2/S1 at any crossing, while the pending list named only one. fullscale printed its figures only when every check held, and its runs may also have met signoff's time-out under 35 runs at once.
      - Undermines row 3 beyond the three corners
      - fullscale prints every figure it finds and names each failed check on a miss line, the corner table lists each run's misses, simulator errors and runs that printed nothing, make crossings clears its folder first, and fullscale has a 60-minute limit (doc/failures/fullscale-crossings-record.md).
-     - make crossings on 97cd397, recorded in doc/crossings.md: S2/S1 30.2 to 41.6 and S1's window 2.11 to 4.99 fC at the seven crossings, with each run's own checks held and the corner table listing S1's window, switch and bend at each
+     - make crossings on bd3376d, recorded in doc/crossings.md: S2/S1 30.2 to 41.6 and S1's window 2.11 to 5.00 fC at the seven crossings, every row met, with each run's own checks held and the corner table listing S1's window, switch and bend at each
    * - R27
      - A step of about 0.8 fC in S2 right after the change from S1 decoded ON at ff_hot. The coupled inverter's auto-zero switch lifted its input by 64 to 76 mV as it opened, so UP fired a few millivolts from balance.
      - Breaks function at a locked corner
@@ -226,9 +226,15 @@ The signed-off pixel (core drawn and extracted, model, sequencer and flow, three
      - VSAT was one fixed level while S1's dark level moves by 0.77 V over the corners, so S1's window closed at fs, 70 C and high supplies and outran S1's full well at sf, 0 C and low supplies.
      - Degrades function, the high gain lost at one end
      - VSAT comes from a dark reference pixel in each column (cells/fujev_vsat.spice): a shielded front end and memory on the column's lines whose test capacitor takes a fixed charge from the STEP line, buffered onto the VSAT line while ENRD is high. VSAT then sits about 3.4 fC of light below S1's dark level at every corner (doc/failures/vsat-fixed-level.md, vsat-step-after-bend.md).
-     - fullscale at every corner: S1's window 3.42, 4.87 and 2.31 fC and S2/S1 34.9, 31.6 and 36.6 at tt, ss_cold and ff_hot (README results). make crossings on 97cd397 gave S1's window 2.11 to 4.99 fC and S2/S1 30.2 to 41.6 at the seven crossings, with the gain switching no later than S1's bend at each (doc/crossings.md). The gain decision at the loaded REF is R29
+     - fullscale at every corner: S1's window 3.42, 4.87 and 2.31 fC and S2/S1 34.9, 31.6 and 36.6 at tt, ss_cold and ff_hot (README results). make crossings on bd3376d gave S1's window 2.11 to 5.00 fC and S2/S1 30.2 to 41.6 at the seven crossings, with the gain switching no later than S1's bend at each (doc/crossings.md). The gain decision at the loaded REF is R29
    * - R29
      - With VSAT from the dark reference the scene at tt decoded its last four frames wrong, where S1 dithers inside the gain hysteresis while the pixel reads S2, and the model bench missed its agreement row by 182 mV at ff_hot, where the transistors kept S1 at 1.1 of the model's window. A search on the core put strobe A's flip 7 to 17 mV below VSAT and the hysteresis at 5 to 7 mV instead of 20: while LOAD_N holds REF the OTA runs open loop, and once REF floats the 4.7 fF from the OTA's output to REF (R27) divides any later move of REF, VTH's hysteresis step among them, by one plus that loop's gain.
      - Degrades function, gain changes with nothing moving near the switch
      - dhys raised from 26.5 to 80 mV on VTH. The model bench searches both flips on the core at each corner's VSAT (benches/model/gain.sp), the model decides the gain with them and takes S1's window to strobe A's flip, and a project row holds the hysteresis at 10 mV or more at every corner. The scene's dither was set from the flips at tt. A hysteresis carried by the VSAT line with a second load, or a gain decision that starts from the stored balance, would not depend on the OTA's loop; neither is built (doc/failures/comparator-gain-hysteresis-loop.md).
      - model at every corner (the run of e9a00e1 behind the README): strobe A's flip 10.8, 2.9 and 16.8 mV below VSAT and the hysteresis 20.6, 32.3 and 18.0 mV at tt, ss_cold and ff_hot, with the model within 0.51, 1.68 and 1.58 mV of the transistors; scene at tt: no wrong event
+   * - R30
+     - make crossings gave the DN threshold 8.23 mV at ss, 70 C and low supplies, under the 9 mV of its row, and DN sat 0.5 to 1.2 mV under UP at the locked corners: STB_DN came 0.8 us after VTH's down step, before the OTA had come back from the UP step and followed the down step.
+     - Degrades function at one crossing, fewer OFF events near the threshold
+     - VTH stays down to 23.2 us and STB_DN comes 1.3 us into the step, in the RTL, the benches' drive and the model's bench (doc/failures/comparator-dn-strobe-settling.md).
+     - threshold at every corner: DN within 0.5 mV of UP at tt, ss_cold and ff_hot (README results); make crossings on bd3376d: DN 10.23 mV at ss_hot_low, the lowest of the seven crossings (up to 13.72 mV), and UP 10.52 to 12.54 mV (doc/crossings.md)
+

@@ -251,7 +251,7 @@ At the crossings of the ranges and over mismatch, see doc/crossings.md and doc/m
 
 ## Limitations
 
-S1's window is 2.1 to 5.0 fC of light above darkness over the corners and crossings (make crossings on 97cd397, doc/crossings.md: 2.11 fC at fs_hot_high, 4.99 fC at sf_cold_low), because VSAT follows S1's dark level but the reference's fixed charge follows the MIM capacitor's corner while S1's bend follows the photodiode's full well. At ff with high resistors and capacitors the gain switches at 5 fC, the last point at which S1 still holds its slope, and at fs, 70 C and high supplies the window is 2.1 fC, so both ends have little margin. In the same record the DN threshold is 8.2 mV at ss, 70 C and low supplies, under the 9 mV that the threshold rows hold at the locked corners (listed in signoff/pending); UP stays within 10.5 to 12.5 mV at every crossing. The frame benches cap the time step, because a latch flipped under a 0.2 us step at ss_cold (see the design notes). The core is drawn at 4585 um2 in two rows of transistors beside its capacitors, which sets a pitch of about 90 um; placing the MIM capacitors over the transistors would shrink it.
+S1's window is 2.1 to 5.0 fC of light above darkness over the corners and crossings (make crossings on bd3376d, doc/crossings.md: 2.11 fC at fs_hot_high, 5.00 fC at sf_cold_low), because VSAT follows S1's dark level but the reference's fixed charge follows the MIM capacitor's corner while S1's bend follows the photodiode's full well. At ff with high resistors and capacitors the gain switches at 5 fC, the last point at which S1 still holds its slope, and at fs, 70 C and high supplies the window is 2.1 fC, so both ends have little margin. In the same record UP stays within 10.5 to 12.5 mV and DN within 10.2 to 13.7 mV at every crossing; DN is lowest at ss, 70 C and low supplies, where the OTA is slowest to follow VTH's steps (doc/failures/comparator-dn-strobe-settling.md). The frame benches cap the time step, because a latch flipped under a 0.2 us step at ss_cold (see the design notes). The core is drawn at 4585 um2 in two rows of transistors beside its capacitors, which sets a pitch of about 90 um; placing the MIM capacitors over the transistors would shrink it.
 
 The dynamic range on the model is 80.0 dB at tt, just over the specification's 80 dB stretch row, because S2's full scale (119 fC) is a little below the plan's and the single-frame floor in darkness is 73.9 electrons, led by FD reset and the photodiode's transfer; at 70 C the dark current's shot noise takes it to 71.2 dB. The model bench's offset sigma comes from ten mismatch seeds, against thirty in the offset row. The model takes OUT - REF with the comparator's kick on REF as the transistors show it, but its decision compares OUT with REF without the kick, and no bench has compared the model's decisions with the transistors' at the very edge of the threshold.
 
