@@ -120,7 +120,7 @@ module fujev_sequencer (
             stb_up      <= during(14'd208, 14'd210);
             // DN is strobed 1.3 us into its step: the OTA comes back from the
             // UP step first, and at ss, 70 C and low supplies 0.8 us left
-            // the DN threshold 2 to 3 mV low
+            // the DN threshold about 2 mV low
             vth_down    <= during(14'd215, 14'd232);
             stb_dn      <= during(14'd228, 14'd230);
 
