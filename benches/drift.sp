@@ -51,13 +51,14 @@ save v(out) v(buf) v(xcore.xsub.x) v(xcore.xcmp.ref)
 run
 
 * Take OUT and REF after the store, once AZ and the inverter switch are
-* open, and again in the next frame just before SAT, when VTH is back at
+* open, and again in the next frame just before SAT at 24 us, when VTH has
+* been back at rest for 0.7 us since STB_DN
 * rest. BUF comes up some microseconds after ENRD, as the column bias
 * settles, so an earlier time would read the wake-up and not the drift.
 * Any change of BUF is taken off OUT at unit gain. The leakage on REF takes
 * CREF with its 3 fF of parasitics.
 let tstore = 2e-6 + 1.02e-3 + 34.5e-6
-let twake = 2e-6 + 2.04e-3 + 23.5e-6
+let twake = 2e-6 + 2.04e-3 + 23.9e-6
 let tdecide = 2e-6 + 2.04e-3 + 20.6e-6
 let toff = 2e-6 + 1.02e-3 + 35.5e-6
 let ton = 2e-6 + 2.04e-3 + 15e-6
