@@ -201,7 +201,7 @@ The signed-off pixel (core drawn and extracted, model, sequencer and flow, three
      - At ff_hot the photodiode's dark current gives about 134 electrons rms of shot noise a frame, and near the top of S1 at tt photon shot noise puts the threshold near 3 sigma, while no figure counted either.
      - Degrades function, false events in static scenes
      - The model draws photon and dark shot noise from its own seed. The model bench runs 2000 static 1 ms frames at five light levels and prints the threshold's margin in sigma and the false-event rate per pixel and frame. The datasheet states both and what you can do where the margin is small.
-     - model at every corner, in the run behind the README: the worst margin is at the top of S1, 3.86, 4.57 and 2.60 sigma at tt, ss_cold and ff_hot, for 5.8e-5, 2.4e-6 and 4.8e-3 false events per pixel and frame; darkness keeps 7.85, 9.99 and 3.27 sigma
+     - model at every corner, in the run behind the README: the worst margin is at the top of S1, 3.85, 4.59 and 2.59 sigma at tt, ss_cold and ff_hot, for 5.8e-5, 2.2e-6 and 4.8e-3 false events per pixel and frame; darkness keeps 7.85, 10.0 and 3.27 sigma
    * - R24
      - While run is low the pixel keeps integrating and the discard counter is not cleared, so the first frame after a pause reports every lit pixel.
      - Breaks function after any pause
@@ -221,7 +221,7 @@ The signed-off pixel (core drawn and extracted, model, sequencer and flow, three
      - A step of about 0.8 fC in S2 right after the change from S1 decoded ON at ff_hot. The coupled inverter's auto-zero switch lifted its input by 64 to 76 mV as it opened, so UP fired a few millivolts from balance.
      - Breaks function at a locked corner
      - A dummy on the inverter input driven from AZI_N through an inverter on VDD, CC raised from 20 to 52 fF, and 4.7 fF from the OTA output to REF so the OTA settles before the inverter stores its zero. The VTH steps were re-set for REF's new load (15.9 and 26.5 mV). doc/failures/comparator-inverter-switch-lift.md has the thresholds before and after.
-     - threshold at every corner: UP 11.74, 11.34 and 11.49 mV and DN 10.96, 10.29 and 11.28 mV at tt, ss_cold and ff_hot, and frames with a sub-threshold step after each gain change decides every frame right at every corner (README results). make mc on d38833a over ten mismatch seeds at tt: UP 11.31 to 11.68 mV and DN 10.16 to 11.44 mV, and no wrong event in test mode or frames at any seed (doc/mismatch.md)
+     - threshold at every corner: UP 11.74, 11.34 and 11.49 mV and DN 11.74, 11.52 and 11.95 mV at tt, ss_cold and ff_hot, and frames with a sub-threshold step after each gain change decides every frame right at every corner (README results). make mc on d38833a over ten mismatch seeds at tt: UP 11.31 to 11.68 mV and DN 10.16 to 11.44 mV, and no wrong event in test mode or frames at any seed (doc/mismatch.md)
    * - R28
      - VSAT was one fixed level while S1's dark level moves by 0.77 V over the corners, so S1's window closed at fs, 70 C and high supplies and outran S1's full well at sf, 0 C and low supplies.
      - Degrades function, the high gain lost at one end
@@ -231,7 +231,7 @@ The signed-off pixel (core drawn and extracted, model, sequencer and flow, three
      - With VSAT from the dark reference the scene at tt decoded its last four frames wrong, where S1 dithers inside the gain hysteresis while the pixel reads S2, and the model bench missed its agreement row by 182 mV at ff_hot, where the transistors kept S1 at 1.1 of the model's window. A search on the core put strobe A's flip 7 to 17 mV below VSAT and the hysteresis at 5 to 7 mV instead of 20: while LOAD_N holds REF the OTA runs open loop, and once REF floats the 4.7 fF from the OTA's output to REF (R27) divides any later move of REF, VTH's hysteresis step among them, by one plus that loop's gain.
      - Degrades function, gain changes with nothing moving near the switch
      - dhys raised from 26.5 to 80 mV on VTH. The model bench searches both flips on the core at each corner's VSAT (benches/model/gain.sp), the model decides the gain with them and takes S1's window to strobe A's flip, and a project row holds the hysteresis at 10 mV or more at every corner. The scene's dither was set from the flips at tt. A hysteresis carried by the VSAT line with a second load, or a gain decision that starts from the stored balance, would not depend on the OTA's loop; neither is built (doc/failures/comparator-gain-hysteresis-loop.md).
-     - model at every corner (the run of e9a00e1 behind the README): strobe A's flip 10.8, 2.9 and 16.8 mV below VSAT and the hysteresis 20.6, 32.3 and 18.0 mV at tt, ss_cold and ff_hot, with the model within 0.51, 1.68 and 1.58 mV of the transistors; scene at tt: no wrong event
+     - model at every corner (the run of c6fae78 behind the README): strobe A's flip 10.8, 2.9 and 16.8 mV below VSAT and the hysteresis 20.6, 32.3 and 18.0 mV at tt, ss_cold and ff_hot, with the model within 0.87, 1.72 and 1.62 mV of the transistors; scene at tt: no wrong event
    * - R30
      - make crossings gave the DN threshold 8.23 mV at ss, 70 C and low supplies, under the 9 mV of its row, and DN sat 0.5 to 1.2 mV under UP at the locked corners: STB_DN came 0.8 us after VTH's down step, before the OTA had come back from the UP step and followed the down step.
      - Degrades function at one crossing, fewer OFF events near the threshold

@@ -28,7 +28,7 @@ The IP is hand-written SPICE in `cells/`, one block a file, simulated with the k
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` (`make test`, which runs `signoff run signoff/core.toml` and `signoff run signoff/fujev.toml`) in a clean clone of commit e9a00e1 with an empty HOME. "Extracted core" means the subtraction amplifier and comparator extracted from their layout (capacitance only) with the other blocks as schematics with estimated wire loads. Every pixel-level bench carries the column's other 119 pixels on the shared lines and the column's VSAT reference. The corners are tt (1.8 V and 3.3 V, 27 C), ss_cold (1.62 V and 2.97 V, 0 C) and ff_hot (1.98 V and 3.63 V, 70 C).
+Every figure below comes from one run of `.ci/run` (`make test`, which runs `signoff run signoff/core.toml` and `signoff run signoff/fujev.toml`) in a clean clone of commit c6fae78 with an empty HOME. "Extracted core" means the subtraction amplifier and comparator extracted from their layout (capacitance only) with the other blocks as schematics with estimated wire loads. Every pixel-level bench carries the column's other 119 pixels on the shared lines and the column's VSAT reference. The corners are tt (1.8 V and 3.3 V, 27 C), ss_cold (1.62 V and 2.97 V, 0 C) and ff_hot (1.98 V and 3.63 V, 70 C).
 
 | Row | Limit | tt | Worst corner | Source | Status |
 |---|---|---|---|---|---|
@@ -36,16 +36,16 @@ Every figure below comes from one run of `.ci/run` (`make test`, which runs `sig
 | Frame-difference gain, short check | 0.9 to 1.1 V/V | 0.988 | 0.987 (ff_hot) | extracted core | met |
 | Offset sigma, 30 mismatch samples | at most 5 mV | 0.29 | tt only | extracted core | met (mean -0.61 mV) |
 | S2/S1 full-scale charge | at least 10 | 34.9 | 31.6 (ss_cold) | extracted core | met, in real 1 ms frames |
-| Drift of the stored frame in 1 ms | at most 4 mV | 0.043 | 0.241 (ff_hot) | extracted core | met |
-| Frame-difference noise | at most 1.5 mVrms | 1.23 | tt only | extracted core for the sampled terms, schematic copies for .noise | met |
+| Drift of the stored frame in 1 ms | at most 4 mV | 0.057 | 0.255 (ff_hot) | extracted core | met |
+| Frame-difference noise | at most 1.5 mVrms | 1.24 | tt only | extracted core for the sampled terms, schematic copies for .noise | met |
 | Power at 1000 frames a second | at most 1 uW | 0.195 | tt only | extracted core | met, with one 120th of the column's bias and VSAT reference |
 | Test mode, wrong events | 0 | 0 | 0 at every corner | extracted core | met |
 | Scene, wrong events | 0 | 0 | tt only | extracted core | met, with S1 dithered inside the gain hysteresis while the pixel reads S2 |
 | Frames, wrong events | 0 | 0 | 0 at every corner | extracted core | met, in 16 real 1 ms frames with a saturated pair and sub-threshold steps after each gain change |
 | UP threshold at BUF | 9 to 15 mV | 11.74 | 11.34 (ss_cold) | extracted core | met, each bracket within 0.5 mV |
-| DN threshold at BUF | 9 to 15 mV | 10.96 | 10.29 (ss_cold) | extracted core | met, each bracket within 0.5 mV |
+| DN threshold at BUF | 9 to 15 mV | 11.74 | 11.52 (ss_cold) | extracted core | met, each bracket within 0.5 mV |
 | Gain hysteresis at BUF | at least 10 mV | 20.6 | 18.0 (ff_hot) | extracted core, from the model bench's search | met (32.3 at ss_cold) |
-| S1 over S2 conversion gain | at least 7.5 | 8.80 | 8.47 (ss_cold) | schematic | met |
+| S1 over S2 conversion gain | at least 7.5 | 8.86 | 8.48 (ss_cold) | schematic | met |
 | Subtractor phase margin | at least 60 deg | 95.0 | 93.2 (ss_cold) | extracted core | met |
 | Comparator phase margin | at least 60 deg | 90.4 | 89.7 (ff_hot) | extracted core | met |
 | VSAT buffer phase margin | at least 60 deg | 92.2 | 92.1 (ff_hot) | schematic | met |
@@ -53,13 +53,13 @@ Every figure below comes from one run of `.ci/run` (`make test`, which runs `sig
 | BUF settled before STB_UP | at most 0.5 mV | 0.008 | 0.009 (ss_cold, ff_hot) | extracted core | met |
 | VBP at STB_UP against the store | at most 0.25 mV | 0.105 | 0.111 (ss_cold) | extracted core | met |
 | Core DRC, LVS, gain alone | zero errors, a match, 0.9 to 1.1 | PASS | 0.987 (ff_hot) | extracted core | met (signoff/core.toml) |
-| Model against transistors | at most 3 mV | 0.51 | 1.68 (ss_cold) | model, against the pixel with the extracted core | met |
+| Model against transistors | at most 3 mV | 0.87 | 1.72 (ss_cold) | model, against the pixel with the extracted core | met |
 | Sequencer bench failures | 0 | 0 | tt only | RTL with the model in Icarus | met |
 | Unknown outputs after reset | 0 | 0 | tt only | RTL in Icarus | met |
-| Setup slack, slow and fast corners, 5% derate | at least 0 ns | 57.45 | worst of both | routed sequencer | met |
-| Hold slack, slow and fast corners, 5% derate | at least 0 ns | 0.116 | worst of both | routed sequencer | met |
+| Setup slack, slow and fast corners, 5% derate | at least 0 ns | 57.47 | worst of both | routed sequencer | met |
+| Hold slack, slow and fast corners, 5% derate | at least 0 ns | 0.112 | worst of both | routed sequencer | met |
 | Routing violations | 0 | 0 | once | routed sequencer | met |
-| Dynamic range (stretch) | at least 80 dB | 80.04 | tt only | model | met |
+| Dynamic range (stretch) | at least 80 dB | 80.01 | tt only | model | met |
 | False events in 300 draws (stretch) | at most 1% | 0 | tt only | model | met |
 
 The short gain check, threshold, hysteresis, conversion, VSAT buffer and three settling rows are the project's own. In that run signoff/core.toml and signoff/fujev.toml both ended SIGNOFF PASS, and each planted fault was caught (the core's layout fault, and the feedback capacitor, overflow capacitor and sequencer faults of signoff/fujev.toml).
@@ -84,7 +84,7 @@ make plots        # the datasheet plots
 
 The command benches run outside ngspice decks: `tclsh scripts/model.tcl` (the model bench, under signoff, which sets its corner), `tclsh scripts/sequencer.tcl` (the sequencer's bench and reset test in Icarus) and `tclsh scripts/flow.tcl` (the stock OpenROAD flow on the sequencer, then its timing at the slow and fast corners).
 
-`make test` is what CI runs (`.ci/run`). In the run of e9a00e1 above, on 8 cores in a clean clone with an empty HOME and nothing else running, it took 22 minutes of wall time and 147 CPU-minutes in all (user and system time of every process, from /usr/bin/time -v). By each run's own wall time in that run (one thread a run, with up to ten runs sharing the 8 cores), frames (about 11 minutes a corner), the model bench (about 10 a corner), fullscale (about 6 a corner), settling, the scene and the 30 offset samples (about 10 each in all) lead the cost; each bench's budget is beside it in signoff/fujev.toml. That leaves about 3 CPU-minutes under the 150 that CI must stay under, because a machine may have only 2 cores and CI has 120 minutes; on 2 cores it would need at least 74 minutes of wall time (CI was not run on 2 cores). The run before it, of 753cbfc, took 153 CPU-minutes; the feedback capacitor's planted fault was then aimed at a short bench of its own and fd_gain shortened by two frames.
+`make test` is what CI runs (`.ci/run`). In the run of c6fae78 above, on 8 cores in a clean clone with an empty HOME and nothing else of the project's running, it took 22 minutes of wall time and 146 CPU-minutes in all (user and system time of every process, from /usr/bin/time -v), under the 150 CPU-minutes that CI must stay under because a machine may have only 2 cores and CI has 120 minutes; on 2 cores it would need at least 73 minutes of wall time (CI was not run on 2 cores). Three clean-clone runs of nearly the same benches took 147 (e9a00e1), 161 (5d9e838) and 146 (c6fae78) CPU-minutes; the offset bench, which did not change between them, took 8.0 and 9.6 minutes in the first two, so the machine's own spread is about 10% and CI sits at the limit rather than under it with a margin (listed in `signoff/pending`). By each run's own wall time in the run of e9a00e1 (one thread a run, with up to ten runs sharing the 8 cores), frames (about 11 minutes a corner), the model bench (about 10 a corner), fullscale (about 6 a corner), settling, the scene and the 30 offset samples (about 10 each in all) lead the cost; each bench's budget is beside it in signoff/fujev.toml. The run of 753cbfc took 153 CPU-minutes, before the feedback capacitor's planted fault was aimed at a short bench of its own and fd_gain shortened by two frames.
 
 ## Tools
 

@@ -182,7 +182,7 @@ The model bench (scripts/model.tcl, run by signoff at every corner) first runs t
 
 ## Noise in static scenes
 
-Photon and dark shot noise set the edge of the event threshold in a static scene. The model bench draws both, with the circuit's own noise, over 2000 static 1 ms frames at each of five light levels (darkness, 0.5 and 0.9 of S1's window, 1.1 of the window and half of S2's full scale). It prints the threshold's margin in sigma of the frame difference and the false-event rate per pixel and frame, ON and OFF together. In the run of e9a00e1 named in the README, the smallest margin at 27 C (tt) is 3.86 sigma at the top of S1, 5.8e-5 false events per pixel and frame, and darkness keeps 7.85 sigma. At 70 C (ff_hot) the smallest margin is 2.60 sigma, again at the top of S1, 4.8e-3 per pixel and frame, and darkness falls to 3.27 sigma, because about 2.9 pA of dark current adds about 2.5 mV rms to the difference of two 1 ms frames. S2 keeps at least 7.2 sigma at both temperatures. The model agrees with the transistors within 1.6 mV at ff_hot in that run.
+Photon and dark shot noise set the edge of the event threshold in a static scene. The model bench draws both, with the circuit's own noise, over 2000 static 1 ms frames at each of five light levels (darkness, 0.5 and 0.9 of S1's window, 1.1 of the window and half of S2's full scale). It prints the threshold's margin in sigma of the frame difference and the false-event rate per pixel and frame, ON and OFF together. In the run of c6fae78 named in the README, the smallest margin at 27 C (tt) is 3.85 sigma at the top of S1, 5.8e-5 false events per pixel and frame, and darkness keeps 7.85 sigma. At 70 C (ff_hot) the smallest margin is 2.59 sigma, again at the top of S1, 4.8e-3 per pixel and frame, and darkness falls to 3.27 sigma, because about 2.9 pA of dark current adds about 2.5 mV rms to the difference of two 1 ms frames. S2 keeps at least 7.2 sigma at both temperatures. The model agrees with the transistors within 1.7 mV at every corner in that run.
 
 Where the margin is small you can shorten the exposure at 70 C by resetting the photodiode later in the frame, because the dark charge and its variance scale with the exposure (the sequencer has no later photodiode reset yet). You can also count the events of each frame and wake the processor only above a count that isolated false events do not reach, for example about 20 a frame over a 160 x 120 array in darkness at 70 C.
 
@@ -196,7 +196,7 @@ Where the margin is small you can shorten the exposure at 70 C by resetting the 
 
 ![The drawn core](plots/fujev_core.png)
 
-The table below is from the run of `.ci/run` in a clean clone of commit e9a00e1 that the README's results table comes from. The core is extracted from its layout (capacitance only, zero DRC errors and an LVS match) and the other blocks are schematics with estimated wire loads. Every pixel-level bench carries the column's other 119 pixels and the column's VSAT reference. The corners are tt (1.8 V and 3.3 V, 27 C), ss_cold (1.62 V and 2.97 V, 0 C) and ff_hot (1.98 V and 3.63 V, 70 C). The full-scale, scene, noise and model plots were drawn by scripts/plots.tcl from the same run's tt logs (`make plots` runs those benches again at tt and draws them); the plot of the drawn core is from the same layout script.
+The table below is from the run of `.ci/run` in a clean clone of commit c6fae78 that the README's results table comes from. The core is extracted from its layout (capacitance only, zero DRC errors and an LVS match) and the other blocks are schematics with estimated wire loads. Every pixel-level bench carries the column's other 119 pixels and the column's VSAT reference. The corners are tt (1.8 V and 3.3 V, 27 C), ss_cold (1.62 V and 2.97 V, 0 C) and ff_hot (1.98 V and 3.63 V, 70 C). The full-scale, scene, noise and model plots were drawn by scripts/plots.tcl from the same run's tt logs (`make plots` runs those benches again at tt and draws them); the plot of the drawn core is from the same layout script.
 
 | Figure | Source | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -211,28 +211,28 @@ The table below is from the run of `.ci/run` in a clean clone of commit e9a00e1 
 | S1 full scale to VSAT (fC) | pixel, extracted core | 3.53 | 4.75 | 2.51 |
 | S1 window of light above darkness (fC) | pixel, extracted core | 3.42 | 4.87 | 2.31 |
 | S2 full scale (fC) | pixel, extracted core | 123 | 150 | 92 |
-| S2 linearity through the S1 window (%) | pixel, extracted core | 0.50 | 0.17 | 0.20 |
+| S2 linearity through the S1 window (%) | pixel, extracted core | 0.48 | 0.19 | 0.18 |
 | FD capacitance (fF) | pixel, extracted core | 12.8 | 15.5 | 10.4 |
 | BUF in darkness, S1 (V) | pixel, extracted core | 2.42 | 2.45 | 2.13 |
 | UP threshold at BUF (mV) | pixel, extracted core | 11.74 | 11.34 | 11.49 |
-| DN threshold at BUF (mV) | pixel, extracted core | 10.96 | 10.29 | 11.28 |
-| Drift of the stored frame in 1 ms (mV) | extracted core | 0.043 | 0.033 | 0.241 |
-| Drift of OUT - REF at the strobe in 1 ms (mV) | extracted core | 0.062 | 0.050 | 0.068 |
-| Leakage into X (fA) | extracted core | 3.9 | 3.0 | 21.7 |
+| DN threshold at BUF (mV) | pixel, extracted core | 11.74 | 11.52 | 11.95 |
+| Drift of the stored frame in 1 ms (mV) | extracted core | 0.057 | 0.047 | 0.255 |
+| Drift of OUT - REF at the strobe in 1 ms (mV) | extracted core | 0.062 | 0.049 | 0.068 |
+| Leakage into X (fA) | extracted core | 5.1 | 4.2 | 23.0 |
 | Test-mode BUF steps (mV) | pixel, extracted core | +24.6, -24.5, 0.06 | +26.0, -25.8, 0.03 | +22.6, -22.5, 0.02 |
 | Subtractor phase margin (deg) | extracted core | 95.0 | 93.2 | 94.8 |
 | Comparator phase margin (deg) | extracted core | 90.4 | 92.9 | 89.7 |
 | VSAT buffer phase margin (deg) | schematic | 92.2 | 92.9 | 92.1 |
 | Test mode and frames, wrong events | pixel, extracted core | 0 | 0 | 0 |
-| Model against transistors, worst OUT - REF difference (mV) | model and pixel | 0.51 | 1.68 | 1.58 |
-| S1 conversion gain at BUF (mV/fC) | model's block runs | 67.2 | 55.1 | 80.1 |
-| S2 conversion gain at BUF (mV/fC) | model's block runs | 7.52 | 6.48 | 8.50 |
-| CS (fF) | model's block runs | 101.3 | 115.9 | 88.2 |
-| Dark current (fA) | model's block runs | 14.8 | 6.6 | 2895 |
+| Model against transistors, worst OUT - REF difference (mV) | model and pixel | 0.87 | 1.72 | 1.62 |
+| S1 conversion gain at BUF (mV/fC) | model's block runs | 67.1 | 55.1 | 80.1 |
+| S2 conversion gain at BUF (mV/fC) | model's block runs | 7.55 | 6.48 | 8.51 |
+| CS (fF) | model's block runs | 100.8 | 115.9 | 88.1 |
+| Dark current (fA) | model's block runs | 15.3 | 7.9 | 2896 |
 | Dynamic range (dB) | model | 80.0 | 80.9 | 71.2 |
-| Single-frame floor in darkness (electrons at S1) | model | 73.9 | 76.0 | 149.1 |
+| Single-frame floor in darkness (electrons at S1) | model | 74.0 | 76.1 | 149.3 |
 
-At tt only: offset sigma 0.29 mV (mean -0.61 mV) over 30 mismatch samples on the extracted core, noise 1.23 mVrms, power 0.195 uW and no wrong event in the 19-frame scene. On the model at tt, no false event in 300 draws of offset and noise at the 12 mV threshold, with the offset's sigma taken as 0.24 mV from the model bench's ten mismatch seeds. The dynamic range and false events are judged at tt, and the model's S2 full scale (119 fC at tt) is read at the point where S2 leaves its line, a little below the full-scale bench's 123 fC.
+At tt only: offset sigma 0.29 mV (mean -0.61 mV) over 30 mismatch samples on the extracted core, noise 1.24 mVrms, power 0.195 uW and no wrong event in the 19-frame scene. On the model at tt, no false event in 300 draws of offset and noise at the 12 mV threshold, with the offset's sigma taken as 0.24 mV from the model bench's ten mismatch seeds. The dynamic range and false events are judged at tt, and the model's S2 full scale (118.6 fC at tt) is read at the point where S2 leaves its line, a little below the full-scale bench's 123 fC.
 
 The short frame sequence (frames) runs real 1 ms frames at every corner: two static frames across a 7 mV step of VDDH and back, an ON and an OFF of 2 and 0.9 fC in S1, a change to S2 with a step below the threshold right after it, a change back to S1 with one, a change to S2 again with one of the other sign, a static pair at about 260 fC (twice S2's full scale) and a drop to 60 fC after it. Every decided frame is right at every corner.
 
@@ -257,4 +257,4 @@ The dynamic range on the model is 80.0 dB at tt, just over the specification's 8
 
 The sequencer's flow times both corners with the flow's one nominal RC extraction, not with maximum RC at the slow corner and minimum RC at the fast one. The setup slack leaves 57 ns to spare, so only the fast corner's hold slack (0.11 ns) could move noticeably. The level shifters and multiplexers between the sequencer and the pixel are outside this IP and were not simulated.
 
-REF is loaded from VSAT 0.1 to 0.3 V above V*, where the OTA's balance differs from the one stored at V*, so strobe A flips 10.8, 2.9 and 16.8 mV below VSAT at BUF at tt, ss_cold and ff_hot, and the hysteresis between strobes A and B is 20.6, 32.3 and 18.0 mV (the model bench's search on the extracted core, in the run of e9a00e1). The hysteresis moves with the corner because the OTA's output-to-REF capacitor divides VTH's step by one plus the OTA's loop gain once the load opens, and the OTA's output meets its rail during the step (doc/failures/comparator-gain-hysteresis-loop.md). Both flips move the switch by a fraction of 1 fC of light and were allowed for in the STEP level; the model decides the gain with the measured flips. STEP is a new column line that the sequencer drives (output step) and the benches drive from the testbed, with its timing written beside the RTL's by hand, as every other line of the benches' drive is.
+REF is loaded from VSAT 0.1 to 0.3 V above V*, where the OTA's balance differs from the one stored at V*, so strobe A flips 10.8, 2.9 and 16.8 mV below VSAT at BUF at tt, ss_cold and ff_hot, and the hysteresis between strobes A and B is 20.6, 32.3 and 18.0 mV (the model bench's search on the extracted core, in the run of c6fae78). The hysteresis moves with the corner because the OTA's output-to-REF capacitor divides VTH's step by one plus the OTA's loop gain once the load opens, and the OTA's output meets its rail during the step (doc/failures/comparator-gain-hysteresis-loop.md). Both flips move the switch by a fraction of 1 fC of light and were allowed for in the STEP level; the model decides the gain with the measured flips. STEP is a new column line that the sequencer drives (output step) and the benches drive from the testbed, with its timing written beside the RTL's by hand, as every other line of the benches' drive is.
