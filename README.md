@@ -66,7 +66,7 @@ The short gain check, threshold, hysteresis, conversion, VSAT buffer and three s
 
 The gain decision starts from REF loaded from VSAT, where the OTA's balance is not the one stored at V*, and the OTA's output-to-REF capacitor divides any later move of REF, the hysteresis step among them, by one plus its loop gain. The model bench therefore searches both flips on the core at each corner: strobe A flips 10.8, 2.9 and 16.8 mV below VSAT at BUF at tt, ss_cold and ff_hot, and the hysteresis is 20.6, 32.3 and 18.0 mV with the hysteresis step at 80 mV on VTH (doc/failures/comparator-gain-hysteresis-loop.md). The model decides the gain with these flips.
 
-make crossings (run on bd3376d, doc/crossings.md) meets every row at all seven crossings, with each run's own checks held: S2/S1 30.2 to 41.6, S1's window 2.11 to 5.00 fC, UP 10.52 to 12.54 mV and DN 10.23 to 13.72 mV. An earlier record, on 97cd397, had DN at 8.23 mV at ss, 70 C and low supplies, which moving STB_DN 0.5 us later mended (R30 in doc/design_review.rst). make mc (run on d38833a, before that change to STB_DN, doc/mismatch.md) gives no wrong event in test mode or frames over ten mismatch seeds at tt, with UP 11.31 to 11.68 mV and DN 10.16 to 11.44 mV.
+make crossings (run on bd3376d, doc/crossings.md) meets every row at all seven crossings, with each run's own checks held: S2/S1 30.2 to 41.6, S1's window 2.11 to 5.00 fC, UP 10.52 to 12.54 mV and DN 10.23 to 13.72 mV. An earlier record, on 97cd397, had DN at 8.23 mV at ss, 70 C and low supplies, which moving STB_DN 0.5 us later mended (R30 in doc/design_review.rst). Its drift row was read before the drift bench's wake-up read moved to just before SAT (c6fae78), 0.26 us after VTH's new DN edge, so its drifts (0.02 to 0.87 mV, against 4 mV) carry some of REF's settling. make mc (run on d38833a, before that change to STB_DN, doc/mismatch.md) gives no wrong event in test mode or frames over ten mismatch seeds at tt, with UP 11.31 to 11.68 mV and DN 10.16 to 11.44 mV.
 
 Every figure not met and every part not built yet is listed in `signoff/pending`, which the test command prints. doc/datasheet.md has the operating levels, the frame timing, the tester procedure and the per-corner figures, and doc/design_review.rst the findings of the plan's review with the bench that covers each.
 
