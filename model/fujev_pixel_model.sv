@@ -59,7 +59,9 @@ module fujev_pixel_model (
   // at strobe A and at strobe B after the hysteresis step, measured on the
   // core (benches/model/gain.sp): the OTA's balance at the loaded REF is not
   // the one stored at V*, and the OTA's output-to-REF capacitor divides any
-  // change of REF after the load opens by one plus its loop gain
+  // change of REF after the load opens by one plus its loop gain. The
+  // defaults come from an early search at tt with VSAT fixed at 2.16 V; the
+  // model bench sets both from its own search at each corner
   real sat_flip_a = -0.0074;      // (V)
   real sat_flip_b = 0.0125;       // (V)
   real x_drift = 0.083669;        // OUT drift from the leakage into X (V/s)

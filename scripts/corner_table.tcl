@@ -83,8 +83,9 @@ proc read_misses {folder} {
 }
 
 # Read the named figures that one bench printed in each run, as
-# "name = value" lines, and return the places in order and a dict of place
-# and figure to value; a figure printed as anything but a number fails
+# "name = value" lines, and return the places in order and a dict of figure
+# and place to value, keyed as read_values keys its values; a figure printed
+# as anything but a number fails
 proc read_printed {folder bench names} {
     set logs [lsort [glob -nocomplain -directory [file join $folder $bench] */run.log]]
     if {[llength $logs] == 0} { fail "no run.log of $bench under $folder" }
@@ -96,21 +97,19 @@ proc read_printed {folder bench names} {
         foreach line [split [read_text $log] "\n"] {
             if {![regexp {^\s*(\w+)\s*=\s*(\S+)\s*$} $line -> name value] || $name ni $names} { continue }
             if {![is_number $value]} { fail "$bench at $place printed $name as $value" }
-            dict set printed $place $name $value
+            dict set printed $name $place $value
         }
     }
     return [list $places $printed]
 }
 
 # One figure's cells across the places, joined for a table row, with a dash
-# where it was not made; the values dict is keyed figure then place, or
-# place then figure when order is {place name}
-proc table_cells {values figure places {order {name place}}} {
+# where it was not made; the values dict is keyed figure then place
+proc table_cells {values figure places} {
     set cells {}
     foreach place $places {
-        set keys [expr {$order eq {name place} ? [list $figure $place] : [list $place $figure]}]
-        if {[dict exists $values {*}$keys]} {
-            lappend cells [dict get $values {*}$keys]
+        if {[dict exists $values $figure $place]} {
+            lappend cells [dict get $values $figure $place]
         } else {
             lappend cells -
         }
@@ -157,7 +156,7 @@ proc main {argv} {
         append text "| Figure | [join $runs_at { | }] |\n"
         append text "|---|[string repeat {---|} [llength $runs_at]]\n"
         foreach name $names {
-            append text "| $name | [table_cells $printed $name $runs_at {place name}] |\n"
+            append text "| $name | [table_cells $printed $name $runs_at] |\n"
         }
     }
     set handle [open $target w]

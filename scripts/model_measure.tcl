@@ -132,14 +132,13 @@ proc model_s1_fit {frames s1_dark_long t_long} {
 }
 
 # S1's window of light to the gain switch (VSAT plus the flip of strobe A)
-# in a real frame, from the short frames and
-# the real dark frame
+# in a real frame, from the short frames and the real dark frame
 proc model_window {short_text dark_text switch} {
     set dark [lindex [model_records $dark_text long] 0]
     lassign [model_volts $dark s1 integration] s1_dark t_long
     lassign [model_s1_fit [model_records $short_text frame] $s1_dark $t_long] zero g1 h1 dark_current
     set window [expr {[model_s1_charge [expr {$zero - $switch}] $g1 $h1] - $dark_current * $t_long}]
-    if {$window <= 0} { error "S1 is below VSAT in darkness" }
+    if {$window <= 0} { error "S1 is below the gain switch in darkness" }
     return $window
 }
 

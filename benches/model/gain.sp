@@ -76,19 +76,16 @@ while runs < 100
   let cmpb = -1
   meas tran cmpa find v(cmp) at=$&ta
   meas tran cmpb find v(cmp) at=$&tb
+  let halfway = 0
   if abs(cmpa - half) < 0.3 * vdd_level
-    let undecided = undecided + 1
+    let halfway = halfway + 1
   end
   if abs(cmpb - half) < 0.3 * vdd_level
-    let undecided = undecided + 1
+    let halfway = halfway + 1
   end
+  let undecided = undecided + halfway
   if runs < 2
-    if abs(cmpa - half) < 0.3 * vdd_level
-      let bad = bad + 1
-    end
-    if abs(cmpb - half) < 0.3 * vdd_level
-      let bad = bad + 1
-    end
+    let bad = bad + halfway
   end
   if runs = 0
     if cmpa > half
