@@ -84,7 +84,7 @@ make plots        # the datasheet plots
 
 The command benches run outside ngspice decks: `tclsh scripts/model.tcl` (the model bench, under signoff, which sets its corner), `tclsh scripts/sequencer.tcl` (the sequencer's bench and reset test in Icarus) and `tclsh scripts/flow.tcl` (the stock OpenROAD flow on the sequencer, then its timing at the slow and fast corners).
 
-`make test` is what CI runs (`.ci/run`). In the run of c6fae78 above, on 8 cores in a clean clone with an empty HOME and nothing else of the project's running, it took 22 minutes of wall time and 146 CPU-minutes in all (user and system time of every process, from /usr/bin/time -v), under the 150 CPU-minutes that CI must stay under because a machine may have only 2 cores and CI has 120 minutes; on 2 cores it would need at least 73 minutes of wall time (CI was not run on 2 cores). Three clean-clone runs of nearly the same benches took 147 (e9a00e1), 161 (5d9e838) and 146 (c6fae78) CPU-minutes; the offset bench, which did not change between them, took 8.0 and 9.6 minutes in the first two, so the machine's own spread is about 10% and CI sits at the limit rather than under it with a margin (listed in `signoff/pending`). By each run's own wall time in the run of e9a00e1 (one thread a run, with up to ten runs sharing the 8 cores), frames (about 11 minutes a corner), the model bench (about 10 a corner), fullscale (about 6 a corner), settling, the scene and the 30 offset samples (about 10 each in all) lead the cost; each bench's budget is beside it in signoff/fujev.toml. The run of 753cbfc took 153 CPU-minutes, before the feedback capacitor's planted fault was aimed at a short bench of its own and fd_gain shortened by two frames.
+`make test` is what CI runs (`.ci/run`). In the run of c6fae78 above, on 8 cores in a clean clone with an empty HOME and nothing else of the project's running, it took 22 minutes of wall time and 146 CPU-minutes in all (user and system time of every process, from /usr/bin/time -v), under the 150 CPU-minutes that CI must stay under because a machine may have only 2 cores and CI has 120 minutes; on 2 cores it would need at least 73 minutes of wall time (CI was not run on 2 cores). Four clean-clone runs of nearly the same benches took 147 (e9a00e1), 161 (5d9e838), 146 (c6fae78) and 143 (9bab573, in /tmp, where there is no ../shared/lock to compare, so the lock check was not applicable; every figure equal to c6fae78's, 22 minutes) CPU-minutes; the offset bench, which did not change between them, took 8.0 and 9.6 minutes in the first two, so the machine's own spread is about 10% and CI sits at the limit rather than under it with a margin (listed in `signoff/pending`). By each run's own wall time in the run of e9a00e1 (one thread a run, with up to ten runs sharing the 8 cores), frames (about 11 minutes a corner), the model bench (about 10 a corner), fullscale (about 6 a corner), settling, the scene and the 30 offset samples (about 10 each in all) lead the cost; each bench's budget is beside it in signoff/fujev.toml. The run of 753cbfc took 153 CPU-minutes, before the feedback capacitor's planted fault was aimed at a short bench of its own and fd_gain shortened by two frames.
 
 ## Tools
 
