@@ -241,7 +241,7 @@ The signed-off pixel (core drawn and extracted, model, sequencer and flow, three
 Review of the threshold and window work
 ---------------------------------------
 
-The pixel with its mended comparator, the dark reference for VSAT and the complements made inside was run from a clean clone, against two light sequences kept from the design at eight corners and at four corners with the supplies at opposite ends, and read by a reader with no part in it, with the question of how it behaves at limits, errors and mode changes. R29 and R30 above are the project's own findings from the same work.
+The pixel with its mended comparator, the dark reference for VSAT and the complements made inside was run from a clean clone, against two light sequences kept from the design at eight corners and at four corners with the supplies at opposite ends, and read by a reader with no part in it, with the question of how it behaves at limits, errors and mode changes. R29 and R30 above are the project's own findings from the same work, and R36 is the project's own from later runs.
 
 .. list-table::
    :header-rows: 1
@@ -277,3 +277,8 @@ The pixel with its mended comparator, the dark reference for VSAT and the comple
      - Blocks every landing on a two-core machine
      - The core's configuration judges its gain on the memory and the core alone (benches/core_gain.sp, 6 CPU-seconds a corner). The column's other rows carry their latches as a stand-in of the gates and line stacks that reach a shared line (benches/lib/latches_load.spice). The offset bench ramps BUF through its crossings in 75 us each way. The frames bench reads the column's settling in every judged frame, and the settling bench is retired. The budget is stated against the calibration run and recorded with it. The column bench with the RTL inside ngspice (make column) takes about 33 CPU-minutes a corner, so the frames and scene cases stay in their single-pixel benches in CI, on the drive generated from the same RTL (signoff/pending). doc/design_notes.md gives each faster bench's figures at tt before and after
      - the clean-clone run of 939aeb5 on 8 cores of this machine: 96.7 CPU-minutes and 13.7 minutes of wall time, SIGNOFF PASS on both configurations; the calibration run took 80.1 CPU-seconds here (mean of three), so the budget here is 99.6 CPU-minutes. A second clean-clone run, of 566895a, took 85.2 CPU-minutes and 12.0 minutes with the same figures, so runs here vary by about 12%, more than the 3% margin of the first (signoff/pending)
+   * - R36
+     - A 10% VDDH step between frames gives a false event in darkness, and in 1 ms frames DN falls below 9 mV at 70 C with VDDH low.
+     - Degrades margin
+     - The datasheet states both.
+     - signoff/pending

@@ -44,8 +44,8 @@ Every figure below comes from one run of `.ci/run` (`make test`, which runs `sig
 | Test mode, wrong events | 0 | 0 | 0 at every corner | extracted core | met |
 | Scene, wrong events | 0 | 0 | tt only | extracted core | met, with S1 dithered inside the gain hysteresis while the pixel reads S2 |
 | Frames, wrong events | 0 | 0 | 0 at every corner | extracted core | met, in 16 real 1 ms frames with a saturated pair and sub-threshold steps after each gain change |
-| UP threshold at BUF | 9 to 15 mV | 11.36 | 10.95 (ss_cold) | extracted core | met, each bracket within 0.5 mV |
-| DN threshold at BUF | 9 to 15 mV | 11.75 | 11.53 (ss_cold) | extracted core | met, each bracket within 0.5 mV |
+| UP threshold at BUF | 9 to 15 mV | 11.36 | 10.95 (ss_cold) | extracted core | met in the threshold bench's 50 us frames, each bracket within 0.5 mV |
+| DN threshold at BUF | 9 to 15 mV | 11.75 | 11.53 (ss_cold) | extracted core | met in the threshold bench's 50 us frames, each bracket within 0.5 mV, and lower in 1 ms frames (signoff/pending) |
 | Gain hysteresis at BUF | at least 10 mV | 21.0 | 18.4 (ff_hot) | extracted core, from the model bench's search | met (32.6 at ss_cold) |
 | S1 over S2 conversion gain | at least 7.5 | 8.82 | 8.48 (ss_cold) | schematic | met |
 | Subtractor phase margin | at least 60 deg | 95.0 | 93.2 (ss_cold) | extracted core | met |
@@ -74,7 +74,7 @@ The column bench (benches/column.sp, `make column`) is the whole circuit's run: 
 
 The gain decision starts from REF loaded from VSAT, where the OTA's balance is not the one stored at V*, and the OTA's output-to-REF capacitor divides any later move of REF, the hysteresis step among them, by one plus its loop gain. The model bench therefore searches both flips on the core at each corner: strobe A flips 11.2, 3.3 and 17.2 mV below VSAT at BUF at tt, ss_cold and ff_hot, and the hysteresis is 21.0, 32.6 and 18.4 mV (run of 939aeb5) with the hysteresis step at 80 mV on VTH (doc/failures/comparator-gain-hysteresis-loop.md). The model decides the gain with these flips.
 
-make crossings (run on 2c1e409, doc/crossings.md, schematic blocks with the extracted core) meets every row at all seven crossings but one, with each run's own checks held: S2/S1 30.2 to 41.5, S1's window 2.11 to 5.00 fC, UP 10.16 to 12.66 mV, DN 10.22 to 14.19 mV, no wrong event in test mode or in the frames bench, S1, BUF and VBP settled within 0.020, 0.013 and 0.106 mV, a row read in 34 to 50 ns with a high line 0.83 V or more above the sense's trip point. The miss: while VDDH falls in 10 us at ss, 70 C and low supplies, VCASN stands 0.72 V above it and the bias's XMP2 drain junction carries 101.5 nA, over the power-sequence row's 100 nA (listed in `signoff/pending` with the held lines' cause). At the four corners with one supply high and the other low it runs the threshold and test-mode benches: UP 9.73 to 13.09 mV and DN 10.22 to 11.99 mV, and test mode right at all four, so the inverter dummy's take-back, which follows VDD while the charge it cancels follows VDDH, keeps the threshold within 12 +- 3 mV (R34 in doc/design_review.rst); UP at fs, 70 C, VDD high and VDDH low is the lowest, 0.73 mV above the row's 9 mV. The record before, on 9faa520, ran the same benches but frames and power_sequence, on the hand-written drive, with UP 10.15 mV there. An earlier record, on 97cd397, had DN at 8.23 mV at ss, 70 C and low supplies, which moving STB_DN later mended (R30). make mc (run on d38833a, before that change to STB_DN, doc/mismatch.md) gives no wrong event in test mode or frames over ten mismatch seeds at tt, with UP 11.31 to 11.68 mV and DN 10.16 to 11.44 mV.
+make crossings (run on 2c1e409, doc/crossings.md, schematic blocks with the extracted core) meets every row at all seven crossings but one, with each run's own checks held: S2/S1 30.2 to 41.5, S1's window 2.11 to 5.00 fC, UP 10.16 to 12.66 mV and DN 10.22 to 14.19 mV in the threshold bench's 50 us frames, no wrong event in test mode or in the frames bench, S1, BUF and VBP settled within 0.020, 0.013 and 0.106 mV, a row read in 34 to 50 ns with a high line 0.83 V or more above the sense's trip point. The miss: while VDDH falls in 10 us at ss, 70 C and low supplies, VCASN stands 0.72 V above it and the bias's XMP2 drain junction carries 101.5 nA, over the power-sequence row's 100 nA (listed in `signoff/pending` with the held lines' cause). At the four corners with one supply high and the other low it runs the threshold and test-mode benches: UP 9.73 to 13.09 mV and DN 10.22 to 11.99 mV, and test mode right at all four, so in the threshold bench's 50 us frames the inverter dummy's take-back, which follows VDD while the charge it cancels follows VDDH, keeps the threshold within 12 +- 3 mV (R34 in doc/design_review.rst). In that bench UP at fs, 70 C, VDD high and VDDH low is the lowest, 0.73 mV above the row's 9 mV. In the sequencer's 1 ms frames, with the column wires on the lines, DN is lower, and DN, not UP, has the least margin. It falls below 9 mV at 70 C with VDDH low, at ss with VDD low and at fs with VDD high, in decks that are not among the project's benches (listed in `signoff/pending`, datasheet Limitations). The record before, on 9faa520, ran the same benches but frames and power_sequence, on the hand-written drive, with UP 10.15 mV there. An earlier record, on 97cd397, had DN at 8.23 mV at ss, 70 C and low supplies, which moving STB_DN later mended (R30). make mc (run on d38833a, before that change to STB_DN, doc/mismatch.md) gives no wrong event in test mode or frames over ten mismatch seeds at tt, with UP 11.31 to 11.68 mV and DN 10.16 to 11.44 mV.
 
 Every figure not met and every part not built yet is listed in `signoff/pending`, which the test command prints. doc/datasheet.md has the operating levels, the frame timing, the tester procedure and the per-corner figures, and doc/design_review.rst the findings of the plan's review with the bench that covers each.
 

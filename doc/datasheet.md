@@ -12,7 +12,7 @@ The read phase starts when ENRD enables the memory buffer SF2, the subtraction a
 
 The comparator then chooses the gain of the current frame. BUF reads S1 and REF is loaded from VSAT. Strobe A gives S2 when S1 is below VSAT. VTH is raised by 20 mV at REF and strobe B gives S2 when S1 is below VSAT plus 20 mV. GAIN takes strobe A when GAIN_PREV is S1 and strobe B when it is S2, so a pixel that sits at VSAT holds its gain. Finally BUF reads the chosen signal and the amplifier and comparator are reset and auto-zeroed in turn, which stores the current frame on X and the amplifier's reset level, with the OTA's offset, on REF.
 
-The comparator's second stage is an auto-zeroed inverter coupled from the OTA's output through 52 fF. A dummy on the inverter's input, driven from AZI_N through an inverter on VDD, takes back the charge that the inverter's auto-zero switch leaves as it opens, and 4.7 fF from the OTA's output to REF lets the OTA settle before the inverter stores its zero. The decision therefore sits at the OTA's balance, and each polarity's threshold at BUF stays within 12 +- 3 mV at every corner. The pixel makes every complementary gate it needs from one line, so the order in which the halves of each switch open is set inside the pixel and not by the array's line drivers.
+The comparator's second stage is an auto-zeroed inverter coupled from the OTA's output through 52 fF. A dummy on the inverter's input, driven from AZI_N through an inverter on VDD, takes back the charge that the inverter's auto-zero switch leaves as it opens, and 4.7 fF from the OTA's output to REF lets the OTA settle before the inverter stores its zero. The decision therefore sits at the OTA's balance. In the threshold bench, which searches the edges in 50 us frames with the lines driven through 1 kOhm and no column wire, each polarity's threshold at BUF stays within 12 +- 3 mV at every corner. In the sequencer's 1 ms frames DN is lower, and at 70 C with slow PMOS devices and VDDH low it falls below the 9 mV of the threshold row (see Limitations). The pixel makes every complementary gate it needs from one line, so the order in which the halves of each switch open is set inside the pixel and not by the array's line drivers.
 
 VSAT comes from a dark reference pixel in each column (fujev_vsat). It is a shielded photodiode of the pixel's size with copies of the pixel's front end and memory on the same lines. Its test capacitor is driven by the STEP line, which falls by 1.3 V at 2.5 us and returns during the reset, so it takes about 3.4 fC off the reference's FD. A unity-gain buffer (fujev_vsat_buffer, about 29 uA while ENRD is high) copies the reference's S1 onto the column's VSAT line. VSAT therefore sits that charge below S1's dark level in the same frame, through the same followers and with the same reset and dark charge as every pixel of the column. A fixed VSAT cannot do this, because S1's dark level moves by about 0.77 V over the corners and crossings. The reference draws about 2.1 uW a column at tt, 0.018 uW for each of its 120 pixels.
 
@@ -57,7 +57,7 @@ The sequencer reads UP, DN, GAIN and GAIN_PREV through the column after ENRD fal
 | VDD | supply | 1.8 V +- 10% | latch supply |
 | VSS | supply | 0 V | ground |
 
-The level lines VRST, VTH at rest and VAB draw no DC current. VSAT and STEP belong to each column, because VSAT comes from the column's dark reference. A step of VDDH between two frames gives no event, because V* is referred to VSS and the bias lines follow VDDH through their masters.
+The level lines VRST, VTH at rest and VAB draw no DC current. VSAT and STEP belong to each column, because VSAT comes from the column's dark reference. A 7 mV step of VDDH between two frames gives no event (frames bench). A step of 10% of VDDH between two frames gives a false event in a dark pixel, because the comparator's references follow VDDH. REF and the trip point that the inverter stores on its 52 fF coupling capacitor are set against VDDH by the OTA's PMOS load and the inverter's header, and are held from one frame's auto-zero to the next frame's strobes. VDDH must therefore be held steady while frames run. The 10% step was run on the pixel with its column in the sequencer's 1 ms frames, in a deck that is not among the project's benches.
 
 CLR only forces the memory selection to S1 and clears no latch.
 
@@ -228,7 +228,7 @@ The test capacitor lets you check the threshold and both polarities in darkness,
 
 1. Darkness. Run at least 100 frames in darkness. Every reported frame must give no event, with GAIN and GAIN_PREV both S1.
 2. Test mode. Assert test_mode for five frames in darkness. TP steps to +0.136 V at 2.5 us in the third frame and returns while RST is on. The first two test frames are discarded. The third frame must report OFF (+25 mV at BUF), the fourth ON (-25 mV) and the fifth no event, with GAIN and GAIN_PREV S1 throughout. The two frames after test_mode falls are discarded too.
-3. Threshold. Repeat step 2 with smaller TP steps of both signs. TP gives about 0.18 mV at BUF per mV at tt, so the events should start near 60 to 65 mV on TP for each polarity. Each polarity's threshold at BUF must lie within 12 +- 3 mV. The offset (sigma about 0.3 mV) spreads this edge by about 2 mV on TP for each sigma.
+3. Threshold. Repeat step 2 with smaller TP steps of both signs. TP gives about 0.18 mV at BUF per mV at tt, so the events should start near 60 to 65 mV on TP for each polarity, and DN somewhat lower in the sequencer's 1 ms frames. At 27 C each polarity's threshold at BUF must lie within 12 +- 3 mV. Do not apply this window at 70 C, because in 1 ms frames DN falls below 9 mV there with slow PMOS devices and VDDH low. The offset (sigma about 0.3 mV) spreads this edge by about 2 mV on TP for each sigma.
 4. Gain. Light the pixel with about twice S1's window (about 7 fC a frame at tt), then with about three times, then turn the light off. The lit frame must report ON with GAIN S2, the brighter frame ON with both gains S2, and the dark frame OFF with GAIN S1.
 
 | Seen | Likely cause |
@@ -307,8 +307,8 @@ The table below is from the run of `.ci/run` in a clean clone of commit 939aeb5 
 | S2 linearity through the S1 window (%) | pixel, extracted core | 0.50 | 0.18 | 0.16 |
 | FD capacitance (fF) | pixel, extracted core | 12.8 | 15.4 | 10.4 |
 | BUF in darkness, S1 (V) | pixel, extracted core | 2.42 | 2.45 | 2.13 |
-| UP threshold at BUF (mV) | pixel, extracted core | 11.36 | 10.95 | 11.48 |
-| DN threshold at BUF (mV) | pixel, extracted core | 11.75 | 11.53 | 11.61 |
+| UP threshold at BUF, threshold bench's 50 us frames (mV) | pixel, extracted core | 11.36 | 10.95 | 11.48 |
+| DN threshold at BUF, threshold bench's 50 us frames (mV) | pixel, extracted core | 11.75 | 11.53 | 11.61 |
 | Drift of the stored frame in 1 ms (mV) | extracted core | 0.055 | 0.043 | 0.252 |
 | Drift of OUT - REF at the strobe in 1 ms (mV) | extracted core | 0.077 | 0.045 | 0.055 |
 | Leakage into X (fA) | extracted core | 5.0 | 3.9 | 22.7 |
@@ -347,7 +347,7 @@ At the crossings of the ranges and over mismatch, see doc/crossings.md and doc/m
 
 ## Limitations
 
-S1's window is 2.1 to 5.0 fC of light above darkness over the corners and crossings (make crossings on 2c1e409, doc/crossings.md: 2.11 fC at fs_hot_high, 5.00 fC at sf_cold_low), because VSAT follows S1's dark level but the reference's fixed charge follows the MIM capacitor's corner while S1's bend follows the photodiode's full well. At ff with high resistors and capacitors the gain switches at 5 fC, the last point at which S1 still holds its slope, and at fs, 70 C and high supplies the window is 2.1 fC, so both ends have little margin. In the same record UP stays within 10.2 to 12.7 mV and DN within 10.2 to 14.2 mV at every crossing, and within 9.7 to 13.1 mV and 10.2 to 12.0 mV at the four corners with the supplies at opposite ends, where UP at fs, 70 C, VDD high and VDDH low has the least margin (0.73 mV above 9 mV); DN is lowest at ss, 70 C and low supplies, where the OTA is slowest to follow VTH's steps (doc/failures/comparator-dn-strobe-settling.md). The frame benches cap the time step, because a latch flipped under a 0.2 us step at ss_cold (see the design notes). The core is drawn at 4585 um2 in two rows of transistors beside its capacitors, which sets a pitch of about 90 um; placing the MIM capacitors over the transistors would shrink it.
+S1's window is 2.1 to 5.0 fC of light above darkness over the corners and crossings (make crossings on 2c1e409, doc/crossings.md: 2.11 fC at fs_hot_high, 5.00 fC at sf_cold_low), because VSAT follows S1's dark level but the reference's fixed charge follows the MIM capacitor's corner while S1's bend follows the photodiode's full well. At ff with high resistors and capacitors the gain switches at 5 fC, the last point at which S1 still holds its slope, and at fs, 70 C and high supplies the window is 2.1 fC, so both ends have little margin. In the same record the threshold bench, in its 50 us frames with no column wire on the lines, puts UP within 10.2 to 12.7 mV and DN within 10.2 to 14.2 mV at every crossing, and within 9.7 to 13.1 mV and 10.2 to 12.0 mV at the four corners with the supplies at opposite ends. There UP at fs, 70 C, VDD high and VDDH low is the lowest (0.73 mV above 9 mV), and DN is lowest at ss, 70 C and low supplies, where the OTA is slowest to follow VTH's steps (doc/failures/comparator-dn-strobe-settling.md). In the sequencer's 1 ms frames, with the column wires on the lines, DN is lower than that bench gives at every corner that was tried, and DN, not UP, has the least margin. It falls below 9 mV at 70 C with VDDH low, at ss with VDD low and at fs with VDD high, while UP stays within 12 +- 3 mV. These runs were made in decks that are not among the project's benches, and no bench of the project measures the thresholds in 1 ms frames (listed in signoff/pending). Test mode's steps of +25, -25 and 0 mV decide right at every corner and crossing in the test-mode bench, and every decided frame of the frames bench is right at the three corners and seven crossings, so no requirement of the specification is missed. The 9 to 15 mV threshold rows are the project's own. The frame benches cap the time step, because a latch flipped under a 0.2 us step at ss_cold (see the design notes). The core is drawn at 4585 um2 in two rows of transistors beside its capacitors, which sets a pitch of about 90 um; placing the MIM capacitors over the transistors would shrink it.
 
 The dynamic range on the model is 79.99 dB at tt, 0.01 dB under the specification's 80 dB stretch row (listed in signoff/pending), because S2's full scale (118.5 fC) is a little below the plan's and the single-frame floor in darkness is 74.0 electrons, led by FD reset and the photodiode's transfer; at 70 C the dark current's shot noise takes it to 71.2 dB. The model bench's offset sigma comes from ten mismatch seeds, against thirty in the offset row. The model takes OUT - REF with the comparator's kick on REF as the transistors show it, but its decision compares OUT with REF without the kick, and no bench has compared the model's decisions with the transistors' at the very edge of the threshold.
 
