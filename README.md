@@ -95,7 +95,7 @@ make plots        # the datasheet plots
 
 The command benches run outside ngspice decks: `tclsh scripts/model.tcl` (the model bench, under signoff, which sets its corner), `tclsh scripts/sequencer.tcl` (the sequencer's bench and reset test in Icarus) and `tclsh scripts/flow.tcl` (the stock OpenROAD flow on the sequencer, then its timing at the slow and fast corners).
 
-`make test` is what CI runs (`.ci/run`). CI's budget is 200 CPU-minutes on a machine on which the calibration run (the frame-difference gain bench at tt, kept outside the project with its README) takes 161 CPU-seconds, scaled by that run's time on the machine at hand. On this machine the calibration run took 83.5, 78.9 and 78.0 CPU-seconds just before the run of 939aeb5 above, a mean of 80.1, so the budget here is 99.6 CPU-minutes. That run, on 8 cores in a clean clone with an empty HOME and nothing else running, took 96.7 CPU-minutes (user and system time of every process, from /usr/bin/time -v) and 13.7 minutes of wall time: within the budget by 3%. A second clean-clone run, of 566895a, where only the docs, the pending list and make crossings had changed, took 85.2 CPU-minutes and 12.0 minutes with every figure in values.csv equal, so the machine's own spread between runs is about 12% and the margin is less than it (listed in `signoff/pending`). On 2 cores it would need at least 48 minutes of wall time (CI was not run on 2 cores). A clean-clone run of 370f127, where only the documents and the pending list had changed, on a slower machine with 8 cores, on which the calibration run took 234.1, 211.9 and 281.2 CPU-seconds just after it (a mean of 242.4 and a budget of 301.1 CPU-minutes), took 270.6 CPU-minutes and 37.0 minutes of wall time, 10% under that budget, with SIGNOFF PASS on both configurations and each row's worst-corner figure equal to the results table's at the table's precision. On 2 cores of that machine it would need at least 135 minutes, more than CI's 120. The ngspice runs took 89.4 of the 96.7 CPU-minutes: the model bench 25.1 (three corners, with the ten offset seeds and the noise draws at tt), frames 19.0, fullscale 16.3, threshold 7.2, the scene 5.5, test_mode 4.4, the 30 offset samples 3.2, fd_gain 2.9 (of which the core's own 0.3), noise 2.1, power 1.6 and the rest 2.1; the flow, Icarus, Magic and the script tests the other 7.3. Each bench's budget is beside it in signoff/fujev.toml, and doc/design_notes.md gives the figures at tt before and after each change that made a bench faster.
+`make test` is what CI runs (`.ci/run`). CI's budget is 200 CPU-minutes on a machine on which the calibration run (the frame-difference gain bench at tt, kept outside the project with its README) takes 161 CPU-seconds, scaled by that run's time on the machine at hand. On this machine the calibration run took 83.5, 78.9 and 78.0 CPU-seconds just before the run of 939aeb5 above, a mean of 80.1, so the budget here is 99.6 CPU-minutes. That run, on 8 cores in a clean clone with an empty HOME and nothing else running, took 96.7 CPU-minutes (user and system time of every process, from /usr/bin/time -v) and 13.7 minutes of wall time: within the budget by 3%. A second clean-clone run, of 566895a, where only the docs, the pending list and make crossings had changed, took 85.2 CPU-minutes and 12.0 minutes with every figure in values.csv equal, so the machine's own spread between runs is about 12% and the margin is less than it (listed in `signoff/pending`). On 2 cores it would need at least 48 minutes of wall time (CI was not run on 2 cores). A clean-clone run of 370f127, where only the documents and the pending list had changed, on a slower machine with 8 cores, on which the calibration run took 234.1, 211.9 and 281.2 CPU-seconds just after it (a mean of 242.4 and a budget of 301.1 CPU-minutes), took 270.6 CPU-minutes and 37.0 minutes of wall time, 10% under that budget, with SIGNOFF PASS on both configurations and each worst-corner figure of signoff/fujev.toml equal to the results table's at the table's precision (the core configuration's figures were not compared). On 2 cores of that machine it would need at least 135 minutes, more than CI's 120. The ngspice runs took 89.4 of the 96.7 CPU-minutes: the model bench 25.1 (three corners, with the ten offset seeds and the noise draws at tt), frames 19.0, fullscale 16.3, threshold 7.2, the scene 5.5, test_mode 4.4, the 30 offset samples 3.2, fd_gain 2.9 (of which the core's own 0.3), noise 2.1, power 1.6 and the rest 2.1; the flow, Icarus, Magic and the script tests the other 7.3. Each bench's budget is beside it in signoff/fujev.toml, and doc/design_notes.md gives the figures at tt before and after each change that made a bench faster.
 
 ## Tools
 
